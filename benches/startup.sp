@@ -1,0 +1,27 @@
+CITRA bias start-up after a supply ramp
+.include common.sp
+.include ../cells/citra_biquad.spice
+.include ../cells/citra_tia.spice
+
+* bias_en follows the supply, so the bias is asked for from the first millivolt
+Vdd vdd 0 pwl(0 0 0.1u 0 1.1u {vdd})
+Xref iref bench_reference
+Xtia vdd 0 inp inn outp outn iref vdd 0 0 citra_tia
+Rsource inp inn 1Meg
+Vnext next 0 0.7
+Xloadp outp next bench_load
+Xloadn outn next bench_load
+
+.control
+save i(vdd) @m.xtia.xbias.xmmain.msky130_fd_pr__nfet_01v8[id] @m.xtia.xbias.xmfb.msky130_fd_pr__nfet_01v8[id] @m.xtia.xbias.xmdiff.msky130_fd_pr__nfet_01v8[id]
+tran 2n 12u 0 5n
+linearize
+let main = @m.xtia.xbias.xmmain.msky130_fd_pr__nfet_01v8[id]
+let feedback = @m.xtia.xbias.xmfb.msky130_fd_pr__nfet_01v8[id]
+let differentiator = @m.xtia.xbias.xmdiff.msky130_fd_pr__nfet_01v8[id]
+let supply = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt main feedback differentiator supply
+.endc
+.end

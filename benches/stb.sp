@@ -1,0 +1,110 @@
+CITRA loop gains by two injections at each break
+.include common.sp
+.include ../cells/citra_biquad.spice
+.include ../cells/citra_tia.spice
+
+* The filter of citra_tia, built here from the same blocks with series probes at each break:
+* the main amplifier's outputs, the feedback amplifier's outputs into its own network, and the
+* biquad's outputs into the differentiator. Each amplifier's vocm pin has its own source so
+* its common-mode loop can be driven from its reference.
+Vdd vdd 0 {vdd}
+Xref iref bench_reference
+Xbias vdd 0 iref vdd vocm ib_main ib_fb ib_diff citra_bias
+Vcm_main vocm_main vocm dc 0 ac 0
+Vcm_fb vocm_fb vocm dc 0 ac 0
+
+Xmain vdd 0 inp inn main_p main_n vocm_main ib_main vdd 0 citra_ota_main
+Vmain_p outp main_p dc 0 ac 0
+Vmain_n outn main_n dc 0 ac 0
+Imain_p 0 outp dc 0 ac 0
+Imain_n 0 outn dc 0 ac 0
+Xnetwork vdd 0 inp inn outp outn 0 citra_tia_network
+
+Xamp vdd 0 sump sumn biquad_n biquad_p vocm_fb ib_fb vdd 0 citra_ota_fb
+Vown_p own_p biquad_p dc 0 ac 0
+Vown_n own_n biquad_n dc 0 ac 0
+Iown_p 0 own_p dc 0 ac 0
+Iown_n 0 own_n dc 0 ac 0
+Xbiquad vss outn outp sump sumn own_p own_n citra_biquad_network
+Vvss vss 0 0
+
+Vouter_p outer_p biquad_p dc 0 ac 0
+Vouter_n outer_n biquad_n dc 0 ac 0
+Iouter_p 0 outer_p dc 0 ac 0
+Iouter_n 0 outer_n dc 0 ac 0
+Xdiff vdd 0 outer_p outer_n inp inn ib_diff vdd 0 citra_vi_diff
+Cbiquad_p_wire biquad_p 0 100f
+Cbiquad_n_wire biquad_n 0 100f
+
+Rsource inp inn 1Meg
+Vnext next 0 0.7
+Xloadp outp next bench_load
+Xloadn outn next bench_load
+
+.control
+save v(outp) v(outn) v(main_p) v(main_n) v(own_p) v(own_n) v(outer_p) v(outer_n) v(biquad_p) v(biquad_n) i(vmain_p) i(vmain_n) i(vown_p) i(vown_n) i(vouter_p) i(vouter_n)
+set wr_singlescale
+set wr_vecnames
+
+* differential breaks, voltage then current injection
+alter @vmain_p[acmag] = 0.5
+alter @vmain_n[acmag] = 0.5
+alter @vmain_n[acphase] = 180
+ac dec 40 1k 1G
+alter @vmain_p[acmag] = 0
+alter @vmain_n[acmag] = 0
+alter @imain_p[acmag] = 0.5
+alter @imain_n[acmag] = 0.5
+alter @imain_n[acphase] = 180
+ac dec 40 1k 1G
+alter @imain_p[acmag] = 0
+alter @imain_n[acmag] = 0
+alter @vown_p[acmag] = 0.5
+alter @vown_n[acmag] = 0.5
+alter @vown_n[acphase] = 180
+ac dec 40 1k 1G
+alter @vown_p[acmag] = 0
+alter @vown_n[acmag] = 0
+alter @iown_p[acmag] = 0.5
+alter @iown_n[acmag] = 0.5
+alter @iown_n[acphase] = 180
+ac dec 40 1k 1G
+alter @iown_p[acmag] = 0
+alter @iown_n[acmag] = 0
+alter @vouter_p[acmag] = 0.5
+alter @vouter_n[acmag] = 0.5
+alter @vouter_n[acphase] = 180
+ac dec 40 1k 1G
+alter @vouter_p[acmag] = 0
+alter @vouter_n[acmag] = 0
+alter @iouter_p[acmag] = 0.5
+alter @iouter_n[acmag] = 0.5
+alter @iouter_n[acphase] = 180
+ac dec 40 1k 1G
+alter @iouter_p[acmag] = 0
+alter @iouter_n[acmag] = 0
+* common-mode loops, driven from each amplifier's reference
+alter @vcm_main[acmag] = 1
+ac dec 40 1k 1G
+alter @vcm_main[acmag] = 0
+alter @vcm_fb[acmag] = 1
+ac dec 40 1k 1G
+* plots ac1..ac6 in order: main v, main i, own v, own i, outer v, outer i
+let main_va = ac1.v(main_p) - ac1.v(main_n)
+let main_vb = ac1.v(outp) - ac1.v(outn)
+let main_ia = ac2.i(vmain_p) - ac2.i(vmain_n)
+let main_ib = 1 - main_ia
+let own_va = ac3.v(biquad_p) - ac3.v(biquad_n)
+let own_vb = ac3.v(own_p) - ac3.v(own_n)
+let own_ia = ac4.i(vown_p) - ac4.i(vown_n)
+let own_ib = 1 - own_ia
+let outer_va = ac5.v(biquad_p) - ac5.v(biquad_n)
+let outer_vb = ac5.v(outer_p) - ac5.v(outer_n)
+let outer_ia = ac6.i(vouter_p) - ac6.i(vouter_n)
+let outer_ib = 1 - outer_ia
+
+let cm_main = (ac7.v(main_p) + ac7.v(main_n)) / 2
+let cm_fb = (ac8.v(biquad_p) + ac8.v(biquad_n)) / 2
+wrdata stb.txt real(main_va) imag(main_va) real(main_vb) imag(main_vb) real(main_ia) imag(main_ia) real(main_ib) imag(main_ib) real(own_va) imag(own_va) real(own_vb) imag(own_vb) real(own_ia) imag(own_ia) real(own_ib) imag(own_ib) real(outer_va) imag(outer_va) real(outer_vb) imag(outer_vb) real(outer_ia) imag(outer_ia) real(outer_ib) imag(outer_ib) real(cm_main) imag(cm_main) real(cm_fb) imag(cm_fb)
+.endc
+.end

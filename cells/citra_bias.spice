@@ -1,0 +1,36 @@
+.subckt citra_bias vdd vss iref bias_en vocm ib_main ib_fb ib_diff
+
+* ENABLE INVERTER
+XMinvp en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMinvn en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* REFERENCE INPUT
+* The series switch opens the reference path in power-down, so the bench source collapses
+* onto its own supply and none of its current reaches vdd.
+XMsw iref bias_en nref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 60 mV drop at 10 uA
+XMref nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; L = 2 um for matching, about 0.25 V overdrive
+XMoff nref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; mirror gate to vss when off
+
+* BIAS LINES, 10 UA EACH
+XMmain ib_main nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMfb ib_fb nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMdiff ib_diff nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* LINES TO VDD IN POWER-DOWN
+XMpmain ib_main bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpfb ib_fb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpdiff ib_diff bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cline_main ib_main vss 50f
+Cline_fb ib_fb vss 50f
+Cline_diff ib_diff vss 50f
+
+* VOCM DIVIDER
+* The divider tracks 0.39 vdd, which keeps the PMOS input pairs' tails out of triode at
+* 1.62 V. Its Thevenin resistance of about 40 kohm is loaded by gates only.
+XMvsw vtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.3 kohm in series with the divider
+XRtop vtop vocm vss sky130_fd_pr__res_high_po w=1 l=311 ; 102 kohm
+XRbot vocm vss vss sky130_fd_pr__res_high_po w=1 l=200 ; 66 kohm
+XCvocm vocm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF filters switching kick-back, 0.13 us with 40 kohm
+Cvocm_wire vocm vss 100f
+
+.ends citra_bias

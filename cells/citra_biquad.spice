@@ -1,0 +1,36 @@
+.subckt citra_biquad_network vss inp inn sump sumn outp outn
+
+* INPUT ELEMENT, RX || CX
+XRxp inp sump vss sky130_fd_pr__res_high_po w=2.85 l=4.88 ; 700 ohm, noise sets it low
+XRxn inn sumn vss sky130_fd_pr__res_high_po w=2.85 l=4.88
+XCxp inp sump sky130_fd_pr__cap_mim_m3_1 w=174.5 l=174.5 ; 61 pF, upper real zero of B
+XCxn inn sumn sky130_fd_pr__cap_mim_m3_1 w=174.5 l=174.5
+Cxp_bottom sump vss 0.9p
+Cxn_bottom sumn vss 0.9p
+
+* T NETWORK
+* C1 sits between the two midpoints, so each side sees twice its value in differential mode
+* at a quarter of the area of two grounded capacitors.
+XRt1p outp midp vss sky130_fd_pr__res_high_po w=2.85 l=1.85 ; 354 ohm, B(0) = 2 R / Rx near 1
+XRt2p midp sump vss sky130_fd_pr__res_high_po w=2.85 l=1.85
+XRt1n outn midn vss sky130_fd_pr__res_high_po w=2.85 l=1.85
+XRt2n midn sumn vss sky130_fd_pr__res_high_po w=2.85 l=1.85
+XC1 midp midn sky130_fd_pr__cap_mim_m3_1 w=359 l=359 ; 258 pF, 515 pF per side, places the T zero at 1.54 MHz for Q = 2.9
+C1_bottom midn vss 3.9p
+
+* FEEDBACK CAPACITOR C2
+XC2p sump outp sky130_fd_pr__cap_mim_m3_1 w=88.3 l=88.3 ; 15.6 pF sets w0 with the T network
+XC2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=88.3 l=88.3
+C2p_bottom outp vss 0.25p
+C2n_bottom outn vss 0.25p
+
+Csump_wire sump vss 50f
+Csumn_wire sumn vss 50f
+
+.ends citra_biquad_network
+
+.subckt citra_biquad vdd vss inp inn outp outn vocm ibias bias_en cm_rst
+* The amplifier's outn is the biquad's outp, so B(s) inverts from inp to outp.
+Xamp vdd vss sump sumn outn outp vocm ibias bias_en cm_rst citra_ota_fb
+Xnetwork vss inp inn sump sumn outp outn citra_biquad_network
+.ends citra_biquad

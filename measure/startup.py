@@ -1,0 +1,31 @@
+import numpy as np
+
+from measure.waves import MeasureError, figure, read_table, run_dir
+
+RAMP_END = 1.1e-6
+CHECK_AFTER = 2e-6
+SETTLED_WINDOW = 1e-6
+BRANCHES = ("main", "feedback", "differentiator", "supply")
+
+
+def error_pct(time, current, check, settled_from):
+    settled = float(np.mean(current[time >= settled_from]))
+    if abs(settled) <= 0:
+        raise MeasureError("a branch carries no current once settled")
+    return 100 * abs(float(np.interp(check, time, current)) / settled - 1)
+
+
+def main():
+    table = read_table(run_dir() / "startup.txt", ("time",) + BRANCHES)
+    time = table["time"]
+    if time[-1] < RAMP_END + CHECK_AFTER + 2 * SETTLED_WINDOW:
+        raise MeasureError("the record ends before the branches settle")
+    settled_from = time[-1] - SETTLED_WINDOW
+    errors = {b: error_pct(time, table[b], RAMP_END + CHECK_AFTER, settled_from) for b in BRANCHES}
+    for branch, error in errors.items():
+        figure(f"error_{branch}_pct", error)
+    figure("bias_error_pct", max(errors.values()))
+
+
+if __name__ == "__main__":
+    main()
