@@ -2,11 +2,14 @@ CITRA loop gains by two injections at each break
 .include common.sp
 .include ../cells/citra_biquad.spice
 .include ../cells/citra_tia.spice
+.include ../build/stb/citra_vi_diff_boost.spice
 
 * The filter of citra_tia, built here from the same blocks with series probes at each break:
 * the main amplifier's outputs, the feedback amplifier's outputs into its own network, and the
 * biquad's outputs into the differentiator. Each amplifier's vocm pin has its own source so
-* its common-mode loop can be driven from its reference.
+* its common-mode loop can be driven from its reference. The gain-boost loop of the
+* differentiator is broken at the boost amplifier's output, in a copy of the cell that make
+* writes from cells/citra_vi_diff.spice with that one net split.
 Vdd vdd 0 {vdd}
 Xref iref bench_reference
 Xbias vdd 0 iref vdd vocm ib_main ib_fb ib_diff citra_bias
@@ -32,7 +35,9 @@ Vouter_p outer_p biquad_p dc 0 ac 0
 Vouter_n outer_n biquad_n dc 0 ac 0
 Iouter_p 0 outer_p dc 0 ac 0
 Iouter_n 0 outer_n dc 0 ac 0
-Xdiff vdd 0 outer_p outer_n inp inn ib_diff vdd 0 citra_vi_diff
+Xdiff vdd 0 outer_p outer_n inp inn ib_diff vdd 0 boost boost_load citra_vi_diff_boost
+Vboost boost_load boost dc 0 ac 0
+Iboost 0 boost_load dc 0 ac 0
 Cbiquad_p_wire biquad_p 0 100f
 Cbiquad_n_wire biquad_n 0 100f
 
@@ -42,7 +47,7 @@ Xloadp outp next bench_load
 Xloadn outn next bench_load
 
 .control
-save v(outp) v(outn) v(main_p) v(main_n) v(own_p) v(own_n) v(outer_p) v(outer_n) v(biquad_p) v(biquad_n) i(vmain_p) i(vmain_n) i(vown_p) i(vown_n) i(vouter_p) i(vouter_n)
+save v(outp) v(outn) v(main_p) v(main_n) v(own_p) v(own_n) v(outer_p) v(outer_n) v(biquad_p) v(biquad_n) i(vmain_p) i(vmain_n) i(vown_p) i(vown_n) i(vouter_p) i(vouter_n) v(boost) v(boost_load) i(vboost)
 set wr_singlescale
 set wr_vecnames
 
@@ -83,13 +88,21 @@ alter @iouter_n[acphase] = 180
 ac dec 40 1k 1G
 alter @iouter_p[acmag] = 0
 alter @iouter_n[acmag] = 0
+* gain-boost loop, one side
+alter @vboost[acmag] = 1
+ac dec 40 1k 1G
+alter @vboost[acmag] = 0
+alter @iboost[acmag] = 1
+ac dec 40 1k 1G
+alter @iboost[acmag] = 0
+
 * common-mode loops, driven from each amplifier's reference
 alter @vcm_main[acmag] = 1
 ac dec 40 1k 1G
 alter @vcm_main[acmag] = 0
 alter @vcm_fb[acmag] = 1
 ac dec 40 1k 1G
-* plots ac1..ac6 in order: main v, main i, own v, own i, outer v, outer i
+* plots ac1 to ac8: voltage then current injection at main, own, outer and boost
 let main_va = ac1.v(main_p) - ac1.v(main_n)
 let main_vb = ac1.v(outp) - ac1.v(outn)
 let main_ia = ac2.i(vmain_p) - ac2.i(vmain_n)
@@ -103,8 +116,12 @@ let outer_vb = ac5.v(outer_p) - ac5.v(outer_n)
 let outer_ia = ac6.i(vouter_p) - ac6.i(vouter_n)
 let outer_ib = 1 - outer_ia
 
-let cm_main = (ac7.v(main_p) + ac7.v(main_n)) / 2
-let cm_fb = (ac8.v(biquad_p) + ac8.v(biquad_n)) / 2
-wrdata stb.txt real(main_va) imag(main_va) real(main_vb) imag(main_vb) real(main_ia) imag(main_ia) real(main_ib) imag(main_ib) real(own_va) imag(own_va) real(own_vb) imag(own_vb) real(own_ia) imag(own_ia) real(own_ib) imag(own_ib) real(outer_va) imag(outer_va) real(outer_vb) imag(outer_vb) real(outer_ia) imag(outer_ia) real(outer_ib) imag(outer_ib) real(cm_main) imag(cm_main) real(cm_fb) imag(cm_fb)
+let boost_va = ac7.v(boost)
+let boost_vb = ac7.v(boost_load)
+let boost_ia = ac8.i(vboost)
+let boost_ib = 1 - boost_ia
+let cm_main = (ac9.v(main_p) + ac9.v(main_n)) / 2
+let cm_fb = (ac10.v(biquad_p) + ac10.v(biquad_n)) / 2
+wrdata stb.txt real(main_va) imag(main_va) real(main_vb) imag(main_vb) real(main_ia) imag(main_ia) real(main_ib) imag(main_ib) real(own_va) imag(own_va) real(own_vb) imag(own_vb) real(own_ia) imag(own_ia) real(own_ib) imag(own_ib) real(outer_va) imag(outer_va) real(outer_vb) imag(outer_vb) real(outer_ia) imag(outer_ia) real(outer_ib) imag(outer_ib) real(boost_va) imag(boost_va) real(boost_vb) imag(boost_vb) real(boost_ia) imag(boost_ia) real(boost_ib) imag(boost_ib) real(cm_main) imag(cm_main) real(cm_fb) imag(cm_fb)
 .endc
 .end

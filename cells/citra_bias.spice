@@ -25,11 +25,12 @@ Cline_fb ib_fb vss 50f
 Cline_diff ib_diff vss 50f
 
 * VOCM DIVIDER
-* The divider tracks 0.39 vdd, which keeps the PMOS input pairs' tails out of triode at
-* 1.62 V. Its Thevenin resistance of about 40 kohm is loaded by gates only.
+* VOCM tracks 0.25 vdd. pfet_01v8 needs about 1.07 V of source-gate voltage at -40 C, so
+* this is as high as the PMOS input pairs' tails can keep out of triode at 1.62 V. The
+* Thevenin resistance of about 40 kohm is loaded by gates only.
 XMvsw vtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.3 kohm in series with the divider
-XRtop vtop vocm vss sky130_fd_pr__res_high_po w=1 l=311 ; 102 kohm
-XRbot vocm vss vss sky130_fd_pr__res_high_po w=1 l=200 ; 66 kohm
+XRtop vtop vocm vss sky130_fd_pr__res_high_po w=1 l=491 ; 160 kohm
+XRbot vocm vss vss sky130_fd_pr__res_high_po w=1 l=163 ; 53 kohm
 XCvocm vocm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF filters switching kick-back, 0.13 us with 40 kohm
 Cvocm_wire vocm vss 100f
 

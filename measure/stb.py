@@ -1,7 +1,7 @@
 from measure.loop import closed_to_loop, margin, middlebrook
 from measure.waves import complex_column, figure, read_table, run_dir
 
-BREAKS = ("main", "own", "outer")
+BREAKS = ("main", "own", "outer", "boost")
 PARTS = ("va", "vb", "ia", "ib")
 
 
@@ -22,6 +22,7 @@ def main():
     figure("pm_biquad_deg", margins["own"])
     figure("pm_outer_deg", margins["outer"])
     figure("pm_feedback_deg", worse(margins["own"], margins["outer"]))
+    figure("pm_boost_deg", margins["boost"])
     figure("pm_cm_main_deg", margin(freq, closed_to_loop(complex_column(table, "cm_main"))))
     figure("pm_cm_feedback_deg", margin(freq, closed_to_loop(complex_column(table, "cm_fb"))))
 

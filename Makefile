@@ -1,0 +1,40 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build test check signoff typical plots clean
+
+all: build
+
+include mk/seq.mk
+
+build: seq build/stb/citra_vi_diff_boost.spice
+
+# stb bench: the differentiator with its boost amplifier's output split from the mirror gates
+build/stb/citra_vi_diff_boost.spice: cells/citra_vi_diff.spice benches/break_loop.py
+	mkdir -p $(@D)
+	$(PYTHON) benches/break_loop.py $< citra_vi_diff gn_p XMn_in_p XMn_oa_p XMn_ob_p XCc_p --name citra_vi_diff_boost > $@.tmp
+	mv $@.tmp $@
+
+# README test command: unit tests, every sign-off configuration, then the open items
+check: build
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	echo "=== signoff/pending"; cat signoff/pending; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The main job at typical: the whole filter with its sequencer
+typical: build
+	signoff sim signoff/citra.toml system --corner typical
+
+signoff: build
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build spec
