@@ -28,8 +28,7 @@ Xloadn outn next bench_load
 
 .control
 save i(vdd)
-tran 0.1n 2.5u 0 0.2n
-linearize
+tran 0.5n 1.5u
 let supply = -i(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,9 @@ CITRA whole macro from power-down through wake-up to a 500 kHz tone
 
 * Two copies of the macro wake up side by side. The next stage's bias node rests at vss in the
 * first and at vdd in the second through power-down, then ramps to 0.7 V after release, as a
-* duty-cycled receiver's next stage may.
+* duty-cycled receiver's next stage may. The sequencer has no analog input, so one d_cosim
+* instance serves both copies through each copy's own buffers: a second instance of the same
+* Verilator library crashes ngspice.
 .param period=31.25n
 .param release=1u
 
@@ -18,12 +20,12 @@ Ainputs [pd rst_n clk] [pd_d rst_n_d clk_d] input_bridge
 .model input_bridge adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
 .model sequencer d_cosim(simulation="$ROOT/build/seq/citra_seq_cosim.so" delay=300p)
 .model output_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n)
+Aseq [pd_d rst_n_d clk_d] [ready_d clamp_d cm_rst_d bias_en_d] sequencer
+Aoutputs [ready_d clamp_d cm_rst_d bias_en_d] [ready_s clamp_s cm_rst_s bias_en_s] output_bridge
 
 * MACRO, NEXT STAGE FROM VSS
 Vdd_low vdd_low 0 {vdd}
-Aseq_low [pd_d rst_n_d clk_d] [ready_d_low clamp_d_low cm_rst_d_low bias_en_d_low] sequencer
-Aout_low [ready_d_low clamp_d_low cm_rst_d_low bias_en_d_low] [ready_s_low clamp_s_low cm_rst_s_low bias_en_s_low] output_bridge
-Xglue_low vdd_low 0 bias_en_s_low cm_rst_s_low clamp_s_low ready_s_low bias_en_low cm_rst_low clamp_low ready_low citra_interface
+Xglue_low vdd_low 0 bias_en_s cm_rst_s clamp_s ready_s bias_en_low cm_rst_low clamp_low ready_low citra_interface
 Xref_low iref_low bench_reference
 Xtia_low vdd_low 0 inp_low inn_low outp_low outn_low iref_low bias_en_low cm_rst_low clamp_low citra_tia
 Itone_low inn_low inp_low sin(0 10u 500k 4u)
@@ -34,9 +36,7 @@ Xloadn_low outn_low next_low bench_load
 
 * MACRO, NEXT STAGE FROM VDD
 Vdd_high vdd_high 0 {vdd}
-Aseq_high [pd_d rst_n_d clk_d] [ready_d_high clamp_d_high cm_rst_d_high bias_en_d_high] sequencer
-Aout_high [ready_d_high clamp_d_high cm_rst_d_high bias_en_d_high] [ready_s_high clamp_s_high cm_rst_s_high bias_en_s_high] output_bridge
-Xglue_high vdd_high 0 bias_en_s_high cm_rst_s_high clamp_s_high ready_s_high bias_en_high cm_rst_high clamp_high ready_high citra_interface
+Xglue_high vdd_high 0 bias_en_s cm_rst_s clamp_s ready_s bias_en_high cm_rst_high clamp_high ready_high citra_interface
 Xref_high iref_high bench_reference
 Xtia_high vdd_high 0 inp_high inn_high outp_high outn_high iref_high bias_en_high cm_rst_high clamp_high citra_tia
 Itone_high inn_high inp_high sin(0 10u 500k 4u)

@@ -1,7 +1,7 @@
 from measure.wake import mean_over
 from measure.waves import MeasureError, figure, read_table, run_dir
 
-WINDOW = (1.5e-6, 2.5e-6)
+WINDOW = (0.5e-6, 1.5e-6)
 
 
 def main():

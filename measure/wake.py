@@ -19,8 +19,14 @@ def crossing(time, signal, level, rising, after=0.0):
 
 
 def mean_over(time, signal, start, stop):
+    """Time average over [start, stop], by the trapezoid rule on the simulator's own points."""
     time = np.asarray(time, dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
-    return float(np.mean(np.asarray(signal, dtype=float)[inside]))
+    signal = np.asarray(signal, dtype=float)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the record does not cover {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))

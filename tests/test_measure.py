@@ -189,7 +189,7 @@ def test_crossing_after():
 # SYSTEM FIGURES
 
 def synthetic_system(release=1e-6, ready=3.34e-6, amplitude=10e-3, settle=0.3e-6, offset=0.02):
-    time = np.arange(0, 10e-6, 1e-9)
+    time = np.arange(0, 10e-6 + 0.5e-9, 1e-9)
     pd = np.where(time < release, 1.8, 0.0)
     ready_wave = np.where(time < ready, 0.0, 1.8)
     common = 0.7 + offset * np.exp(-np.clip(time - release, 0, None) / settle)
@@ -296,3 +296,16 @@ def test_raw_refuses_short_file(tmp_path):
     path.write_text(path.read_text().rsplit("\n", 2)[0])
     with pytest.raises(MeasureError):
         raw.read_raw(path)
+
+
+def test_mean_over_weights_by_time():
+    # a narrow spike on a coarse grid must count by its area, not by its sample count
+    time = np.array([0.0, 1.0, 1.001, 1.002, 2.0, 3.0])
+    current = np.array([1.0, 1.0, 101.0, 1.0, 1.0, 1.0])
+    assert wake.mean_over(time, current, 0.0, 3.0) == pytest.approx(1 + 100 * 0.001 / 3, rel=1e-6)
+    assert wake.mean_over(time, 2 * current, 0.0, 3.0) == pytest.approx(2 * (1 + 100 * 0.001 / 3), rel=1e-6)
+
+
+def test_mean_over_needs_the_window():
+    with pytest.raises(MeasureError):
+        wake.mean_over(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.0, 2.0)
