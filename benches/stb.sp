@@ -42,6 +42,8 @@ Cbiquad_p_wire biquad_p 0 100f
 Cbiquad_n_wire biquad_n 0 100f
 
 Rsource inp inn 1Meg
+* 20 uA for 20 ns into one input, for the closed-loop kick after the sweeps
+Ikick 0 inp dc 0 pulse(0 20u 100n 1n 1n 20n 10)
 Vnext next 0 0.7
 Xloadp outp next bench_load
 Xloadn outn next bench_load
@@ -122,6 +124,16 @@ let boost_ia = ac8.i(vboost)
 let boost_ib = 1 - boost_ia
 let cm_main = (ac9.v(main_p) + ac9.v(main_n)) / 2
 let cm_fb = (ac10.v(biquad_p) + ac10.v(biquad_n)) / 2
+* closed-loop kick: every loop closed, the response must die away
+save v(outp) v(outn) v(biquad_p) v(biquad_n)
+tran 0.5n 3u 0 0.5n
+let kick_diff = v(outp) - v(outn)
+let kick_cm = (v(outp) + v(outn)) / 2
+let kick_biquad = v(biquad_p) - v(biquad_n)
+let kick_biquad_cm = (v(biquad_p) + v(biquad_n)) / 2
+wrdata stb_kick.txt kick_diff kick_cm kick_biquad kick_biquad_cm
+setplot ac10
+
 wrdata stb.txt real(main_va) imag(main_va) real(main_vb) imag(main_vb) real(main_ia) imag(main_ia) real(main_ib) imag(main_ib) real(own_va) imag(own_va) real(own_vb) imag(own_vb) real(own_ia) imag(own_ia) real(own_ib) imag(own_ib) real(outer_va) imag(outer_va) real(outer_vb) imag(outer_vb) real(outer_ia) imag(outer_ia) real(outer_ib) imag(outer_ib) real(boost_va) imag(boost_va) real(boost_vb) imag(boost_vb) real(boost_ia) imag(boost_ia) real(boost_ib) imag(boost_ib) real(cm_main) imag(cm_main) real(cm_fb) imag(cm_fb)
 .endc
 .end

@@ -59,24 +59,39 @@ def encirclements(loop_gain):
     return 2 * count
 
 
-def margin(freq, loop_gain):
+def margin(freq, loop_gain, stable):
     """Smallest distance from 180 degrees over every unity crossing, negative if unstable.
 
-    A loop with no crossing in the sweep has no margin to report when abs(T) stays above one;
-    when it stays below one it cannot encircle -1, and 180 degrees is returned.
+    Stability is the closed loop's, decided elsewhere: with the loop broken, the rest of the
+    circuit can have right-half-plane poles of its own, and then no count of encirclements
+    with P = 0 can tell. A loop with no crossing in the sweep gives 180 degrees when abs(T)
+    stays below one, and no figure when it stays above.
     """
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain)
     if abs(loop_gain[-1]) >= 1:
         raise MeasureError("the loop gain is still above unity at the end of the sweep")
-    crossings = unity_crossings(freq, loop_gain)
-    if not crossings:
-        return 180.0
-    distances = []
-    for _, angle in crossings:
-        wrapped = (angle + 180) % 360 - 180
-        distances.append(180 - abs(wrapped))
-    smallest = min(distances)
-    if encirclements(loop_gain) != 0:
-        return -smallest
-    return smallest
+    distances = [180 - abs((angle + 180) % 360 - 180) for _, angle in unity_crossings(freq, loop_gain)]
+    smallest = min(distances) if distances else 180.0
+    return smallest if stable else -smallest
+
+
+def settles(time, signal, kick, early=0.5e-6, late=0.5e-6, ratio=0.02, floor=1e-6):
+    """True when the response to a kick at `kick` dies away by the end of the record.
+
+    The deviation from the final mean over the last `late` seconds must be below `ratio` of its
+    value just after the kick, or below `floor` volts.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    end = time[-1]
+    if end - late < kick + early:
+        raise MeasureError("the record is too short to judge settling")
+    tail = time >= end - late
+    final = float(np.mean(signal[tail]))
+    after = (time >= kick) & (time <= kick + early)
+    if after.sum() < 10 or tail.sum() < 10:
+        raise MeasureError("too few samples to judge settling")
+    early_rms = float(np.sqrt(np.mean((signal[after] - final) ** 2)))
+    late_rms = float(np.sqrt(np.mean((signal[tail] - final) ** 2)))
+    return late_rms < max(ratio * early_rms, floor)

@@ -1,8 +1,10 @@
-from measure.loop import closed_to_loop, margin, middlebrook
+from measure.loop import closed_to_loop, encirclements, margin, middlebrook, settles
 from measure.waves import complex_column, figure, read_table, run_dir
 
 BREAKS = ("main", "own", "outer", "boost")
 PARTS = ("va", "vb", "ia", "ib")
+KICK_AT = 100e-9
+KICKED = ("kick_diff", "kick_cm", "kick_biquad", "kick_biquad_cm")
 
 
 def worse(*margins):
@@ -10,21 +12,32 @@ def worse(*margins):
 
 
 def main():
+    folder = run_dir()
     names = [f"{b}_{p}" for b in BREAKS for p in PARTS] + ["cm_main", "cm_fb"]
     columns = ["frequency"] + [f"{kind}({n})" for n in names for kind in ("real", "imag")]
-    table = read_table(run_dir() / "stb.txt", columns)
+    table = read_table(folder / "stb.txt", columns)
+    kick = read_table(folder / "stb_kick.txt", ("time",) + KICKED)
+    stable = all(settles(kick["time"], kick[name], KICK_AT) for name in KICKED)
+    figure("closed_loop_settles", 1.0 if stable else 0.0)
+
     freq = table["frequency"]
-    margins = {}
+    loops = {}
     for name in BREAKS:
         va, vb, ia, ib = (complex_column(table, f"{name}_{p}") for p in PARTS)
-        margins[name] = margin(freq, middlebrook(va, vb, ia, ib))
+        loops[name] = middlebrook(va, vb, ia, ib)
+    loops["cm_main"] = closed_to_loop(complex_column(table, "cm_main"))
+    loops["cm_feedback"] = closed_to_loop(complex_column(table, "cm_fb"))
+    margins = {name: margin(freq, loop, stable) for name, loop in loops.items()}
+    for name, loop in loops.items():
+        figure(f"encirclements_{name}", encirclements(loop))
+
     figure("pm_main_deg", margins["main"])
     figure("pm_biquad_deg", margins["own"])
     figure("pm_outer_deg", margins["outer"])
     figure("pm_feedback_deg", worse(margins["own"], margins["outer"]))
     figure("pm_boost_deg", margins["boost"])
-    figure("pm_cm_main_deg", margin(freq, closed_to_loop(complex_column(table, "cm_main"))))
-    figure("pm_cm_feedback_deg", margin(freq, closed_to_loop(complex_column(table, "cm_fb"))))
+    figure("pm_cm_main_deg", margins["cm_main"])
+    figure("pm_cm_feedback_deg", margins["cm_feedback"])
 
 
 if __name__ == "__main__":

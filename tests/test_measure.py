@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import noise, raw, response, spectrum, startup, system, wake, waves
-from measure.loop import closed_to_loop, encirclements, margin, middlebrook, unity_crossings
+from measure.loop import closed_to_loop, encirclements, margin, middlebrook, settles, unity_crossings
 from measure.stb import worse
 from measure.waves import MeasureError
 
@@ -110,9 +110,9 @@ def test_middlebrook_recovers_loaded_loop():
 
 def test_margin_of_two_pole_loop():
     loop = two_pole(1000, [2 * np.pi * 1e4, 2 * np.pi * 1e7])
-    crossing, angle = unity_crossings(FREQ / (2 * np.pi) * 2 * np.pi, loop)[0]
-    assert margin(FREQ, loop) == pytest.approx(180 + angle, abs=0.5)
-    assert 40 < margin(FREQ, loop) < 60
+    _, angle = unity_crossings(FREQ, loop)[0]
+    assert margin(FREQ, loop, True) == pytest.approx(180 + angle, abs=0.5)
+    assert 40 < margin(FREQ, loop, True) < 60
 
 
 def test_margin_negative_when_unstable():
@@ -121,8 +121,8 @@ def test_margin_negative_when_unstable():
     angles = [a for _, a in unity_crossings(FREQ, loop)]
     assert len(angles) == 1 and -260 < angles[0] < -200
     assert encirclements(loop) != 0
-    assert margin(FREQ, loop) < 0
-    assert margin(FREQ, loop) == pytest.approx(-(180 - abs((angles[0] + 180) % 360 - 180)), abs=0.5)
+    assert margin(FREQ, loop, encirclements(loop) == 0) == pytest.approx(-(180 - abs((angles[0] + 180) % 360 - 180)), abs=0.5)
+    assert margin(FREQ, loop, True) > 0
 
 
 def resonant_loop(gain):
@@ -140,22 +140,47 @@ def test_margin_positive_for_rising_crossing_past_180():
     first = unity_crossings(FREQ, loop)[0]
     assert stable and first[1] < -180
     assert encirclements(loop) == 0
-    assert margin(FREQ, loop) == pytest.approx(180 - abs((first[1] + 180) % 360 - 180), abs=0.5)
+    assert margin(FREQ, loop, True) == pytest.approx(180 - abs((first[1] + 180) % 360 - 180), abs=0.5)
 
 
 def test_margin_negative_for_unstable_resonant_loop():
     loop, stable = resonant_loop(5)
     assert not stable
-    assert margin(FREQ, loop) < 0
+    assert encirclements(loop) != 0
+    assert margin(FREQ, loop, stable) < 0
 
 
 def test_margin_without_crossing():
-    assert margin(FREQ, two_pole(0.5, [1e6, 1e7])) == 180.0
+    assert margin(FREQ, two_pole(0.5, [1e6, 1e7]), True) == 180.0
+    assert margin(FREQ, two_pole(0.5, [1e6, 1e7]), False) == -180.0
 
 
 def test_margin_fails_above_unity_at_end():
     with pytest.raises(MeasureError):
-        margin(FREQ, 10 * np.ones_like(FREQ, dtype=complex))
+        margin(FREQ, 10 * np.ones_like(FREQ, dtype=complex), True)
+
+
+KICK_TIME = np.linspace(0, 3e-6, 6001)
+
+
+def kicked(rate, frequency=20e6, offset=0.45):
+    after = np.clip(KICK_TIME - 100e-9, 0, None)
+    return offset + 1e-3 * np.exp(rate * after) * np.sin(2 * np.pi * frequency * after) * (KICK_TIME > 100e-9)
+
+
+def test_settles_when_decaying():
+    assert settles(KICK_TIME, kicked(-5e6), 100e-9)
+
+
+def test_settles_refuses_growth_and_ringing():
+    assert not settles(KICK_TIME, kicked(1e5), 100e-9)
+    assert not settles(KICK_TIME, kicked(0.0), 100e-9)
+    assert not settles(KICK_TIME, kicked(-2e5), 100e-9)
+
+
+def test_settles_needs_a_long_record():
+    with pytest.raises(MeasureError):
+        settles(KICK_TIME[:500], kicked(-5e6)[:500], 100e-9)
 
 
 def test_closed_to_loop_inverts():
