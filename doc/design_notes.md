@@ -1,0 +1,77 @@
+# CITRA design notes
+
+Each design failure met on the way, with its cause and the fix. Figures name the bench and corner
+that showed them.
+
+## Common mode and headroom
+
+- **PMOS input pairs had no tail headroom at VOCM = 0.7 V.** pfet_01v8 needs 0.92 V of
+  source-gate voltage at 27 C and 1.07 V at -40 C at 0.1 mA per mm (L = 0.5 um), nearly the
+  same at ss, tt and ff, and tying the well to the source gains only 30 mV. At slow_cold the
+  main amplifier's tail sat at 4 mV drain-source and the pair carried 37 uA of its 410 uA.
+  VOCM is now a divider at 0.25 vdd (0.405 V at 1.62 V). Every saturated device of the
+  amplifiers keeps at least 50 mV above Vdsat at slow_cold (doc/op/).
+- **A latched operating point with inputs and outputs at vdd.** With the PMOS pair cut off the
+  first stage has no current to steer, and the filter's DC solution settled there (stb read
+  180 degrees for every loop). A 20 uA PMOS bleed into each first-stage output removes that
+  solution. The same bleed lets cm_rst recover from the vdd rail at slow_cold, where 5 uA left
+  a 376 mV error.
+- **A split first-stage load latched high.** A fixed part beside a CMFB-trimmed part could
+  not be overcome by a starved pair. The whole load is now under CMFB control.
+- **A cascode with its gate at vss cut off** once the input common mode fell near vss, and the
+  reset then left the outputs at 0 V. The cascodes now follow the pair.
+
+## Amplifiers
+
+- **The replica reset let the output common mode float.** cm_rst tied the first-stage outputs
+  to a replica of the output stage, so the output stage sank exactly what its PMOS sources gave
+  and the CMFB had no say. In the filter, with the next stage's bias node held at vdd through
+  power-down, the outputs sat near vdd through the whole reset and the common mode was 364 mV
+  from final at ready (system, typical, second copy). The Miller capacitors also pulled the
+  first-stage outputs to -0.57 V while the bias lines were still coming up. cm_rst now adds
+  150 uA into each first-stage output with the CMFB left closed, and the error at ready is
+  0.26 mV in the same run.
+
+- **Inverted amplifier.** Swapped drains of the input pair made the amplifier invert, and the
+  TIA loop latched. Found from an open-loop copy with about -70 dB of gain.
+- **CMFB sense pole.** 10 kohm of sense resistance into the error pair's gates put a pole near
+  the common-mode crossover (55 degrees and false crossings). A 1 pF MIM across each sense
+  resistor raised the margin to 78 degrees.
+- **Error pair in triode at slow_hot.** A degenerated CMFB diode pushed the load-gate node to
+  within 40 mV of the error tail (common-mode margin -45 degrees). Load W doubled to 160 um and
+  degeneration cut from 560 to 450 ohm.
+- **Flicker of the first-stage loads** gave 94% of the first main amplifier's 3.5 nV/rtHz.
+  Degenerated 160/2 um loads brought it to 2.2 nV/rtHz (amp_main, typical).
+- **Feedback amplifier Cc.** With Cc of 7 to 20 pF the biquad's own loop, the main loop or the
+  boost loop went unstable in the filter. Cc = 28 pF stabilised them and cost the biquad's loop
+  gain at 6 MHz.
+- **Wide devices.** The continuous models fail beyond W = 1000 um per instance, so large
+  devices use m.
+
+## V-I differentiator
+
+- **Boost-device flicker.** Ma at 40/0.5 um gave 10.2 pA/rtHz at the output, because its input
+  noise reaches the output through N omega C_M. 80/1 um brought the cell to 8.5 pA/rtHz
+  (differentiator, typical).
+- **PMOS sensing at X does not fit.** With X near 0.7 V and pfet_01v8 needing about 1 V,
+  neither a PMOS input pair nor a class-AB stack fits in 1.62 V. X is sensed by an NMOS
+  common-source stage, and X sits one Vgs above vss.
+
+## Sequencer
+
+- **Free-running synchroniser over budget.** A dfrtp_1 held in reset with its clock running
+  draws 0.73 uA at fast_hot, because its clock inverters still switch. The synchroniser is
+  clocked through an or2b that holds its clock high in reset, and the sequencer draws 0.276 uA
+  in power-down at fast_hot (seq_cells).
+- **Power-management cells from ABC.** ABC picked lpflow isolation cells. Synthesis excludes
+  them, as the kit's stock flow does.
+
+## Benches and measurement
+
+- **A second d_cosim instance of the same Verilator library crashes ngspice** (exit -11 after
+  a duplicate cm_irreversible). The system bench drives both copies of the macro from one
+  instance through each copy's own buffers.
+- **Encirclements with P = 0 misjudge the main loop.** At fast_hot the main loop's Nyquist plot
+  circles -1 twice counter-clockwise while the closed filter settles after a kick: with the main
+  amplifier broken, the passive path from the differentiator through CF and Rx back to the
+  biquad leaves two right-half-plane poles. Closed-loop stability is now decided by the kick.
