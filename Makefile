@@ -9,12 +9,25 @@ all: build
 
 include mk/seq.mk
 
-build: seq build/stb/citra_vi_diff_boost.spice
+STB_COPIES := build/stb/citra_vi_diff_boost.spice build/stb/citra_ota_main_cm.spice build/stb/citra_ota_fb_cm.spice
 
-# stb bench: the differentiator with its boost amplifier's output split from the mirror gates
+build: seq $(STB_COPIES)
+
+# stb bench copies, each with one loop's net split for a probe: the differentiator's boost
+# output from the mirror gates, and each amplifier's CM sense node from its error-pair gate
 build/stb/citra_vi_diff_boost.spice: cells/citra_vi_diff.spice benches/break_loop.py
 	mkdir -p $(@D)
 	$(PYTHON) benches/break_loop.py $< citra_vi_diff gn_p XMn_in_p XMn_oa_p XMn_ob_p XCc_p --name citra_vi_diff_boost > $@.tmp
+	mv $@.tmp $@
+
+build/stb/citra_ota_main_cm.spice: cells/citra_ota_main.spice benches/break_loop.py
+	mkdir -p $(@D)
+	$(PYTHON) benches/break_loop.py $< citra_ota_main sense XMe_s --name citra_ota_main_cm > $@.tmp
+	mv $@.tmp $@
+
+build/stb/citra_ota_fb_cm.spice: cells/citra_ota_fb.spice benches/break_loop.py
+	mkdir -p $(@D)
+	$(PYTHON) benches/break_loop.py $< citra_ota_fb sense XMe_s --name citra_ota_fb_cm > $@.tmp
 	mv $@.tmp $@
 
 # README test command: unit tests, every sign-off configuration, then the open items

@@ -3,27 +3,30 @@ CITRA loop gains by two injections at each break
 .include ../cells/citra_biquad.spice
 .include ../cells/citra_tia.spice
 .include ../build/stb/citra_vi_diff_boost.spice
+.include ../build/stb/citra_ota_main_cm.spice
+.include ../build/stb/citra_ota_fb_cm.spice
 
 * The filter of citra_tia, built here from the same blocks with series probes at each break:
 * the main amplifier's outputs, the feedback amplifier's outputs into its own network, and the
-* biquad's outputs into the differentiator. Each amplifier's vocm pin has its own source so
-* its common-mode loop can be driven from its reference. The gain-boost loop of the
-* differentiator is broken at the boost amplifier's output, in a copy of the cell that make
-* writes from cells/citra_vi_diff.spice with that one net split.
+* biquad's outputs into the differentiator. The common-mode loops are broken at each
+* amplifier's CM sense node, ahead of its error pair, and the gain-boost loop at the boost
+* amplifier's output, in copies of the cells that make writes with that one net split.
 Vdd vdd 0 {vdd}
 Xref iref bench_reference
 Xbias vdd 0 iref vdd vocm ib_main ib_fb ib_diff citra_bias
-Vcm_main vocm_main vocm dc 0 ac 0
-Vcm_fb vocm_fb vocm dc 0 ac 0
 
-Xmain vdd 0 inp inn main_p main_n vocm_main ib_main vdd 0 citra_ota_main
+Xmain vdd 0 inp inn main_p main_n vocm ib_main vdd 0 cmm cmm_load citra_ota_main_cm
+Vcmm cmm_load cmm dc 0 ac 0
+Icmm 0 cmm_load dc 0 ac 0
 Vmain_p outp main_p dc 0 ac 0
 Vmain_n outn main_n dc 0 ac 0
 Imain_p 0 outp dc 0 ac 0
 Imain_n 0 outn dc 0 ac 0
 Xnetwork vdd 0 inp inn outp outn 0 citra_tia_network
 
-Xamp vdd 0 sump sumn biquad_n biquad_p vocm_fb ib_fb vdd 0 citra_ota_fb
+Xamp vdd 0 sump sumn biquad_n biquad_p vocm ib_fb vdd 0 cmf cmf_load citra_ota_fb_cm
+Vcmf cmf_load cmf dc 0 ac 0
+Icmf 0 cmf_load dc 0 ac 0
 Vown_p own_p biquad_p dc 0 ac 0
 Vown_n own_n biquad_n dc 0 ac 0
 Iown_p 0 own_p dc 0 ac 0
@@ -49,7 +52,7 @@ Xloadp outp next bench_load
 Xloadn outn next bench_load
 
 .control
-save v(outp) v(outn) v(main_p) v(main_n) v(own_p) v(own_n) v(outer_p) v(outer_n) v(biquad_p) v(biquad_n) i(vmain_p) i(vmain_n) i(vown_p) i(vown_n) i(vouter_p) i(vouter_n) v(boost) v(boost_load) i(vboost)
+save v(outp) v(outn) v(main_p) v(main_n) v(own_p) v(own_n) v(outer_p) v(outer_n) v(biquad_p) v(biquad_n) i(vmain_p) i(vmain_n) i(vown_p) i(vown_n) i(vouter_p) i(vouter_n) v(boost) v(boost_load) i(vboost) v(cmm) v(cmm_load) i(vcmm) v(cmf) v(cmf_load) i(vcmf)
 set wr_singlescale
 set wr_vecnames
 
@@ -98,13 +101,21 @@ alter @iboost[acmag] = 1
 ac dec 40 1k 1G
 alter @iboost[acmag] = 0
 
-* common-mode loops, driven from each amplifier's reference
-alter @vcm_main[acmag] = 1
+* common-mode loops, one break each
+alter @vcmm[acmag] = 1
 ac dec 40 1k 1G
-alter @vcm_main[acmag] = 0
-alter @vcm_fb[acmag] = 1
+alter @vcmm[acmag] = 0
+alter @icmm[acmag] = 1
 ac dec 40 1k 1G
-* plots ac1 to ac8: voltage then current injection at main, own, outer and boost
+alter @icmm[acmag] = 0
+alter @vcmf[acmag] = 1
+ac dec 40 1k 1G
+alter @vcmf[acmag] = 0
+alter @icmf[acmag] = 1
+ac dec 40 1k 1G
+alter @icmf[acmag] = 0
+
+* plots ac1 to ac12: voltage then current injection at main, own, outer, boost and the two CM breaks
 let main_va = ac1.v(main_p) - ac1.v(main_n)
 let main_vb = ac1.v(outp) - ac1.v(outn)
 let main_ia = ac2.i(vmain_p) - ac2.i(vmain_n)
@@ -122,8 +133,14 @@ let boost_va = ac7.v(boost)
 let boost_vb = ac7.v(boost_load)
 let boost_ia = ac8.i(vboost)
 let boost_ib = 1 - boost_ia
-let cm_main = (ac9.v(main_p) + ac9.v(main_n)) / 2
-let cm_fb = (ac10.v(biquad_p) + ac10.v(biquad_n)) / 2
+let cmm_va = ac9.v(cmm)
+let cmm_vb = ac9.v(cmm_load)
+let cmm_ia = ac10.i(vcmm)
+let cmm_ib = 1 - cmm_ia
+let cmf_va = ac11.v(cmf)
+let cmf_vb = ac11.v(cmf_load)
+let cmf_ia = ac12.i(vcmf)
+let cmf_ib = 1 - cmf_ia
 * closed-loop kick: every loop closed, the response must die away
 save v(outp) v(outn) v(biquad_p) v(biquad_n)
 tran 0.5n 3u 0 0.5n
@@ -132,8 +149,8 @@ let kick_cm = (v(outp) + v(outn)) / 2
 let kick_biquad = v(biquad_p) - v(biquad_n)
 let kick_biquad_cm = (v(biquad_p) + v(biquad_n)) / 2
 wrdata stb_kick.txt kick_diff kick_cm kick_biquad kick_biquad_cm
-setplot ac10
+setplot ac12
 
-wrdata stb.txt real(main_va) imag(main_va) real(main_vb) imag(main_vb) real(main_ia) imag(main_ia) real(main_ib) imag(main_ib) real(own_va) imag(own_va) real(own_vb) imag(own_vb) real(own_ia) imag(own_ia) real(own_ib) imag(own_ib) real(outer_va) imag(outer_va) real(outer_vb) imag(outer_vb) real(outer_ia) imag(outer_ia) real(outer_ib) imag(outer_ib) real(boost_va) imag(boost_va) real(boost_vb) imag(boost_vb) real(boost_ia) imag(boost_ia) real(boost_ib) imag(boost_ib) real(cm_main) imag(cm_main) real(cm_fb) imag(cm_fb)
+wrdata stb.txt real(main_va) imag(main_va) real(main_vb) imag(main_vb) real(main_ia) imag(main_ia) real(main_ib) imag(main_ib) real(own_va) imag(own_va) real(own_vb) imag(own_vb) real(own_ia) imag(own_ia) real(own_ib) imag(own_ib) real(outer_va) imag(outer_va) real(outer_vb) imag(outer_vb) real(outer_ia) imag(outer_ia) real(outer_ib) imag(outer_ib) real(boost_va) imag(boost_va) real(boost_vb) imag(boost_vb) real(boost_ia) imag(boost_ia) real(boost_ib) imag(boost_ib) real(cmm_va) imag(cmm_va) real(cmm_vb) imag(cmm_vb) real(cmm_ia) imag(cmm_ia) real(cmm_ib) imag(cmm_ib) real(cmf_va) imag(cmf_va) real(cmf_vb) imag(cmf_vb) real(cmf_ia) imag(cmf_ia) real(cmf_ib) imag(cmf_ib)
 .endc
 .end

@@ -95,3 +95,22 @@ def settles(time, signal, kick, early=0.5e-6, late=0.5e-6, ratio=0.02, floor=1e-
     early_rms = float(np.sqrt(np.mean((signal[after] - final) ** 2)))
     late_rms = float(np.sqrt(np.mean((signal[tail] - final) ** 2)))
     return late_rms < max(ratio * early_rms, floor)
+
+
+def gain_margin_db(loop_gain):
+    """Smallest distance below unity, in dB, where T crosses the negative real axis.
+
+    Crossings with abs(T) above one are not margins and are left out; with none left the
+    loop never reaches -180 degrees below unity, and 99 dB stands for no limit.
+    """
+    loop_gain = np.asarray(loop_gain)
+    margins = []
+    for index in range(1, len(loop_gain)):
+        a, b = loop_gain[index - 1], loop_gain[index]
+        if (a.imag > 0) == (b.imag > 0) or a.imag == b.imag:
+            continue
+        share = a.imag / (a.imag - b.imag)
+        real = a.real + share * (b.real - a.real)
+        if -1 < real < 0:
+            margins.append(-20 * math.log10(-real))
+    return min(margins) if margins else 99.0

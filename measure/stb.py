@@ -1,7 +1,7 @@
-from measure.loop import closed_to_loop, encirclements, margin, middlebrook, settles
+from measure.loop import encirclements, gain_margin_db, margin, middlebrook, settles
 from measure.waves import complex_column, figure, read_table, run_dir
 
-BREAKS = ("main", "own", "outer", "boost")
+BREAKS = ("main", "own", "outer", "boost", "cmm", "cmf")
 PARTS = ("va", "vb", "ia", "ib")
 KICK_AT = 100e-9
 KICKED = ("kick_diff", "kick_cm", "kick_biquad", "kick_biquad_cm")
@@ -13,7 +13,7 @@ def worse(*margins):
 
 def main():
     folder = run_dir()
-    names = [f"{b}_{p}" for b in BREAKS for p in PARTS] + ["cm_main", "cm_fb"]
+    names = [f"{b}_{p}" for b in BREAKS for p in PARTS]
     columns = ["frequency"] + [f"{kind}({n})" for n in names for kind in ("real", "imag")]
     table = read_table(folder / "stb.txt", columns)
     kick = read_table(folder / "stb_kick.txt", ("time",) + KICKED)
@@ -25,19 +25,18 @@ def main():
     for name in BREAKS:
         va, vb, ia, ib = (complex_column(table, f"{name}_{p}") for p in PARTS)
         loops[name] = middlebrook(va, vb, ia, ib)
-    loops["cm_main"] = closed_to_loop(complex_column(table, "cm_main"))
-    loops["cm_feedback"] = closed_to_loop(complex_column(table, "cm_fb"))
     margins = {name: margin(freq, loop, stable) for name, loop in loops.items()}
     for name, loop in loops.items():
         figure(f"encirclements_{name}", encirclements(loop))
+        figure(f"gain_margin_{name}_db", gain_margin_db(loop))
 
     figure("pm_main_deg", margins["main"])
     figure("pm_biquad_deg", margins["own"])
     figure("pm_outer_deg", margins["outer"])
     figure("pm_feedback_deg", worse(margins["own"], margins["outer"]))
     figure("pm_boost_deg", margins["boost"])
-    figure("pm_cm_main_deg", margins["cm_main"])
-    figure("pm_cm_feedback_deg", margins["cm_feedback"])
+    figure("pm_cm_main_deg", margins["cmm"])
+    figure("pm_cm_feedback_deg", margins["cmf"])
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import noise, raw, response, spectrum, startup, system, wake, waves
-from measure.loop import closed_to_loop, encirclements, margin, middlebrook, settles, unity_crossings
+from measure.loop import closed_to_loop, encirclements, gain_margin_db, margin, middlebrook, settles, unity_crossings
 from measure.stb import worse
 from measure.waves import MeasureError
 
@@ -181,6 +181,18 @@ def test_settles_refuses_growth_and_ringing():
 def test_settles_needs_a_long_record():
     with pytest.raises(MeasureError):
         settles(KICK_TIME[:500], kicked(-5e6)[:500], 100e-9)
+
+
+def test_gain_margin_of_three_poles():
+    # three equal poles reach -180 degrees where abs(T) = K / 8
+    for gain in (2.0, 4.0):
+        loop = two_pole(gain, [1e6, 1e6, 1e6])
+        assert gain_margin_db(loop) == pytest.approx(-20 * math.log10(gain / 8), abs=0.05)
+
+
+def test_gain_margin_ignores_crossings_above_unity():
+    assert gain_margin_db(two_pole(16.0, [1e6, 1e6, 1e6])) == 99.0
+    assert gain_margin_db(two_pole(10.0, [1e6, 1e7])) == 99.0
 
 
 def test_closed_to_loop_inverts():
