@@ -123,3 +123,85 @@ failing case, how serious it is, what was done and which row or run of this proj
        drawn as one 258 pF capacitor between the two midpoints. The noise of the network is
        printed by the noise bench at slow_hot.
      - noise at typical and slow_hot; bandwidth and rejection (ac)
+
+Review of the changes
+---------------------
+
+The three changes made during the first transistor cut (VOCM at 0.25 vdd, the new synthesis of
+the feedback network, and the way stability is measured) were reviewed in the same way by a
+reader who had no part in them. The reader worked the cases by hand, in a half-circuit model of
+the network, and in the project's own benches (ac, noise, stb, differentiator, amp_main and
+amp_feedback) at the corners named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - Above the T network's zero the 515 pF midpoint capacitor shunts the T network, so the
+       biquad's feedback falls on C2 alone. At 6 MHz 1/beta is 22.4 (peak 31 at 5.05 MHz),
+       not 1 + abs(B) = 12.5. A loop gain of 1.5 needs 34 V/V at 6 MHz, about 200 MHz into
+       230 ohm. With every amplifier budget met, typical gives 1.87 MHz and 24.4 dB.
+     - serious
+     - The feedback amplifier is budgeted against the real 1/beta. See the design notes for
+       what was reached, and signoff/pending for the rows still short.
+     - rejection and bandwidth (ac); loop_gain_6mhz (amp_feedback)
+   * - 15
+     - f3 was centred on the ideal network. With real amplifiers and a 400 ohm differentiator
+       input node, typical f3 falls to 1.5 to 1.9 MHz and slow_hot misses by more than the 5%
+       the plan accepted.
+     - moderate
+     - The network is rescaled against the transistor ac bench at typical, with the real
+       amplifiers and differentiator.
+     - bandwidth (ac) at every corner
+   * - 16
+     - The feedback amplifier's noise reaches the input through 1/beta times omega C_IN, not
+       through abs(Y_act): 2.86 against abs(B) = 1.25 at 1 MHz. The biquad line is 3.73 pA/rtHz
+       at typical and 5.77 at slow_hot against 3.0 and 4.5 budgeted, and the total at slow_hot
+       is 9.94 against 10.
+     - moderate
+     - The noise bench prints the amplifier and its network apart, at both corners. No margin
+       is claimed beyond what that bench shows.
+     - noise at typical and slow_hot
+   * - 17
+     - With the outputs at 0.25 vdd the differentiator's NMOS output devices leave saturation
+       at peak current: the 0.5 dB compression point is 279 uA at slow_cold and 170 to 256 uA
+       at slow_hot against 330 uA budgeted.
+     - moderate
+     - Wider mirror devices raise compression to 430 uA and more, at a cost in output noise.
+       The choice is recorded in the design notes.
+     - blocker_desensitisation (blocker) at every corner; ipeak_comp_ua (differentiator)
+   * - 18
+     - The margin has no gain-margin check. At fast_cold the main loop crosses -180 degrees at
+       422 MHz with abs(T) = 0.69 (3.3 dB), and the biquad's own loop has a hump near 300 MHz
+       that reaches 1.006, while the phase margins read 85 and 46.7 degrees.
+     - moderate
+     - The stb bench also prints the gain margin of every loop at every crossing of the
+       negative real axis. The phase-margin rows are as the specification defines them.
+     - gain_margin_*_db (stb)
+   * - 19
+     - The stb bench uses a build-time copy of the differentiator with one net split, so once
+       the cell is drawn its margins and the closed-loop kick would stay schematic.
+     - moderate
+     - Not fixed yet: the differentiator is not drawn. The drawn cell will need the split made
+       in the extracted netlist, and until then these figures are schematic.
+     - signoff/pending (differentiator layout)
+   * - 20
+     - H/(1-H) from the vocm pin is not the common-mode return ratio. A gate break in a copy of
+       the main amplifier gave 62.3 degrees at typical against 63.6, and a positive
+       common-mode path through RF and the input pair stays closed with the CMFB broken.
+     - minor
+     - The common-mode loops are now broken at each amplifier's error-pair gate with two
+       injections, in build-time copies of the amplifiers.
+     - main_common_mode_phase_margin, feedback_common_mode_phase_margin (stb)
+
+Cases the reader worked that held: tail headroom at slow_cold (67, 58 and 62 mV above Vdsat),
+VOCM wake-up (0.27 us time constant, settled before ready), the 29.5 uA of the bench load on each
+output, the common-mode reset from both rails at all five corners, the closed-loop kick at all
+five corners, the outer and boost loops (70 to 82 degrees), the ideal synthesis and the biquad's
+swing for the blocker (48 to 101 mV).
