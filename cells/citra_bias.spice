@@ -7,22 +7,24 @@ XMinvn en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * REFERENCE INPUT
 * The series switch opens the reference path in power-down, so the bench source collapses
 * onto its own supply and none of its current reaches vdd.
-XMsw iref bias_en nref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 60 mV drop at 10 uA
+XMsw iref en_b nref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS, because an NMOS here had 0.82 V of gate drive at slow_cold and starved the reference
 XMref nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; L = 2 um for matching, about 0.25 V overdrive
 XMoff nref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; mirror gate to vss when off
 
-* BIAS LINES, 10 UA EACH
-XMmain ib_main nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMfb ib_fb nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMdiff ib_diff nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* BIAS LINES, 50 UA EACH
+* Five times the reference, so each line slews the users' mirror gates through the wake-up
+* in a fraction of the bias phase even at slow_cold.
+XMmain ib_main nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XMfb ib_fb nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+XMdiff ib_diff nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * LINES TO VDD IN POWER-DOWN
 XMpmain ib_main bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMpfb ib_fb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMpdiff ib_diff bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Cline_main ib_main vss 50f
-Cline_fb ib_fb vss 50f
-Cline_diff ib_diff vss 50f
+Cline_main ib_main vss 100f
+Cline_fb ib_fb vss 100f
+Cline_diff ib_diff vss 100f
 
 * VOCM DIVIDER
 * VOCM tracks 0.25 vdd. pfet_01v8 needs about 1.07 V of source-gate voltage at -40 C, so

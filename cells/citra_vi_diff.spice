@@ -8,8 +8,8 @@ XMen_p en_b bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMen_n en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BIAS
-* mirror PMOS copy this diode at 1.5 : 1, so 15 uA a device
-XMb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* the PMOS mirror devices run at this diode's current density, 15 uA each
+XMb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=10 ad=4.35 as=5.22 pd=34.9 ps=41.9
 XMb_off ibias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT CAPACITORS
@@ -58,6 +58,16 @@ XRgp_n ibias gp_n vss sky130_fd_pr__res_high_po w=0.35 l=161
 * cm_rst shorts Rgp so the gates settle within the reset phase
 XMrst_p gp_p cm_rst ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrst_n gp_n cm_rst ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WAKE-UP PRECHARGE
+* During reset 100 uA more flows into each X, which brings X to its operating point well
+* inside the reset phase. The boost loop holds X, so the NMOS mirror takes the extra current.
+XMrst_ip rst_b cm_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrst_in rst_b cm_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpre_src_p pre_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.5 ; 100 uA
+XMpre_on_p x_p rst_b pre_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpre_src_n pre_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.5
+XMpre_on_n x_n rst_b pre_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * POWER-DOWN SWITCHES
 XMgp_off_p gp_p bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

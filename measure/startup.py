@@ -5,7 +5,10 @@ from measure.waves import MeasureError, figure, read_table, run_dir
 RAMP_END = 1.1e-6
 CHECK_AFTER = 2e-6
 SETTLED_WINDOW = 1e-6
-BRANCHES = ("main", "feedback", "differentiator", "supply")
+# The bias lines and the amplifiers' tails, which mirror their lines directly. The differentiator
+# has no such branch: its mirror currents are set by its boost loop, which the sequencer's reset
+# brings up. The supply current is printed too, and holds that loop.
+BRANCHES = ("main", "feedback", "differentiator", "main_tail", "feedback_tail")
 
 
 def error_pct(time, current, check, settled_from):
@@ -16,7 +19,7 @@ def error_pct(time, current, check, settled_from):
 
 
 def main():
-    table = read_table(run_dir() / "startup.txt", ("time",) + BRANCHES)
+    table = read_table(run_dir() / "startup.txt", ("time",) + BRANCHES + ("supply",))
     time = table["time"]
     if time[-1] < RAMP_END + CHECK_AFTER + 2 * SETTLED_WINDOW:
         raise MeasureError("the record ends before the branches settle")
@@ -24,6 +27,7 @@ def main():
     errors = {b: error_pct(time, table[b], RAMP_END + CHECK_AFTER, settled_from) for b in BRANCHES}
     for branch, error in errors.items():
         figure(f"error_{branch}_pct", error)
+    figure("supply_error_pct", error_pct(time, table["supply"], RAMP_END + CHECK_AFTER, settled_from))
     figure("bias_error_pct", max(errors.values()))
 
 

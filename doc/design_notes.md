@@ -21,7 +21,22 @@ that showed them.
 - **A cascode with its gate at vss cut off** once the input common mode fell near vss, and the
   reset then left the outputs at 0 V. The cascodes now follow the pair.
 
-## Amplifiers
+## Bias and wake-up
+
+- **The NMOS reference switch starved the bias at slow_cold.** Its gate at 1.62 V and its
+  source on the 0.8 V diode left 0.82 V of drive at -40 C, so the bench source fell into
+  triode and every amplifier ran at half its current (main tail 0.39 mA, system bench power
+  4.3 mW against 10.8 at typical). The switch is now a PMOS with its gate on the inverted
+  enable.
+- **10 uA bias lines were too slow for the wake-up.** Each amplifier's line carries about
+  16 pF of PMOS gates, so at slow_cold the main line took 2 us to settle, past the release of
+  cm_rst, and the copy that woke from vdd was 730 mV from its final common mode at ready. The
+  lines now carry 50 uA, and each user's diode is five times wider.
+- **The differentiator's input nodes charged for 8 us.** X rose on the 15 uA quiescent current
+  of the PMOS mirror against C_M, so at slow_cold the boost loop came up only after ready.
+  During cm_rst 100 uA more now flows into each X, and the filter settles by 2.5 us (system,
+  slow_cold).
+
 
 - **The replica reset let the output common mode float.** cm_rst tied the first-stage outputs
   to a replica of the output stage, so the output stage sank exactly what its PMOS sources gave
