@@ -18,6 +18,13 @@ def error_pct(time, current, check, settled_from):
     return 100 * abs(float(np.interp(check, time, current)) / settled - 1)
 
 
+def worst(errors):
+    """The largest error of any branch."""
+    if not errors:
+        raise MeasureError("no branch to judge")
+    return max(errors.values())
+
+
 def main():
     table = read_table(run_dir() / "startup.txt", ("time",) + BRANCHES + ("supply",))
     time = table["time"]
@@ -28,7 +35,7 @@ def main():
     for branch, error in errors.items():
         figure(f"error_{branch}_pct", error)
     figure("supply_error_pct", error_pct(time, table["supply"], RAMP_END + CHECK_AFTER, settled_from))
-    figure("bias_error_pct", max(errors.values()))
+    figure("bias_error_pct", worst(errors))
 
 
 if __name__ == "__main__":

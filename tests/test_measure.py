@@ -264,6 +264,13 @@ def test_startup_error():
     assert startup.error_pct(time, current, 3.1e-6, 9e-6) == pytest.approx(expected, rel=0.01)
 
 
+def test_startup_worst_in_both_orders():
+    assert startup.worst({"main": 0.5, "feedback": 3.0}) == 3.0
+    assert startup.worst({"feedback": 3.0, "main": 0.5}) == 3.0
+    with pytest.raises(MeasureError):
+        startup.worst({})
+
+
 # FILES
 
 def test_read_table(tmp_path):
