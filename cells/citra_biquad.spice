@@ -3,26 +3,26 @@
 * INPUT ELEMENT, RX || CX
 XRxp inp sump vss sky130_fd_pr__res_high_po w=2.85 l=4.88 ; 700 ohm, noise sets it low
 XRxn inn sumn vss sky130_fd_pr__res_high_po w=2.85 l=4.88
-XCxp inp sump sky130_fd_pr__cap_mim_m3_1 w=174.5 l=174.5 ; 61 pF, upper real zero of B
-XCxn inn sumn sky130_fd_pr__cap_mim_m3_1 w=174.5 l=174.5
-Cxp_bottom sump vss 0.9p
-Cxn_bottom sumn vss 0.9p
+XCxp inp sump sky130_fd_pr__cap_mim_m3_1 w=265.0 l=265.0 ; 140 pF, upper real zero of B
+XCxn inn sumn sky130_fd_pr__cap_mim_m3_1 w=265.0 l=265.0
+Cxp_bottom sump vss 2.1p
+Cxn_bottom sumn vss 2.1p
 
 * T NETWORK
 * C1 sits between the two midpoints, so each side sees twice its value in differential mode
 * at a quarter of the area of two grounded capacitors.
-XRt1p outp midp vss sky130_fd_pr__res_high_po w=2.85 l=1.85 ; 354 ohm, B(0) = 2 R / Rx near 1
-XRt2p midp sump vss sky130_fd_pr__res_high_po w=2.85 l=1.85
-XRt1n outn midn vss sky130_fd_pr__res_high_po w=2.85 l=1.85
-XRt2n midn sumn vss sky130_fd_pr__res_high_po w=2.85 l=1.85
-XC1 midp midn sky130_fd_pr__cap_mim_m3_1 w=359 l=359 ; 258 pF, 515 pF per side, places the T zero at 1.54 MHz for Q = 2.9
-C1_bottom midn vss 3.9p
+XRt1p outp midp vss sky130_fd_pr__res_high_po w=2.85 l=1.13 ; 272 ohm, B(0) = 2 R / Rx = 0.78
+XRt2p midp sump vss sky130_fd_pr__res_high_po w=2.85 l=1.13
+XRt1n outn midn vss sky130_fd_pr__res_high_po w=2.85 l=1.13
+XRt2n midn sumn vss sky130_fd_pr__res_high_po w=2.85 l=1.13
+XC1 midp midn sky130_fd_pr__cap_mim_m3_1 w=282.3 l=282.3 ; 159 pF, 319 pF per side, sets the T network's zero
+C1_bottom midn vss 2.4p
 
 * FEEDBACK CAPACITOR C2
-XC2p sump outp sky130_fd_pr__cap_mim_m3_1 w=88.3 l=88.3 ; 15.6 pF sets w0 with the T network
-XC2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=88.3 l=88.3
-C2p_bottom outp vss 0.25p
-C2n_bottom outn vss 0.25p
+XC2p sump outp sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5 ; 10.8 pF sets w0 with the T network
+XC2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5
+C2p_bottom outp vss 0.16p
+C2n_bottom outn vss 0.16p
 
 Csump_wire sump vss 50f
 Csumn_wire sumn vss 50f

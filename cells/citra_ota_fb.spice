@@ -42,6 +42,13 @@ XMo_n outn x1n vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=60 ad=43.5 as=44.
 XMsrc_p outp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=990 l=0.5 nf=180 m=2 ad=143.5 as=145.1 pd=1042 ps=1054
 XMsrc_n outn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=990 l=0.5 nf=180 m=2 ad=143.5 as=145.1 pd=1042 ps=1054
 
+* OUTPUT LOAD
+* 20 pF a side damps the output stage's local Miller loop near 300 MHz. With the differentiator's
+* smaller C_M as its only load, the biquad's own loop came within 1.4 dB of oscillating there
+* at slow_cold.
+XClp outp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCln outn vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
 * COMPENSATION
 * 18 pF Miller capacitors, Rz moves the zero into the left half plane near 28 MHz
 * Cc trades the stopband against the filter's outer and main loops, which lose phase as this

@@ -1,6 +1,6 @@
 .subckt citra_vi_diff vdd vss vinp vinn ioutp ioutn ibias bias_en cm_rst
-* C_M = 53 pF a side; the bottom plate sits on the driven input
-.param cm_side = 163
+* C_M = 24.6 pF a side; the bottom plate sits on the driven input
+.param cm_side = 110.9
 .param cm_bottom = {0.015 * 2e-15 * cm_side * cm_side}
 
 * ENABLE LOGIC
