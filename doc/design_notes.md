@@ -37,6 +37,39 @@ that showed them.
   During cm_rst 100 uA more now flows into each X, and the filter settles by 2.5 us (system,
   slow_cold).
 
+## Filter network
+
+- **The ideal network needs a feedback amplifier of about 200 MHz.** Above the T network's zero
+  its midpoint capacitor shunts the feedback onto C2, so the biquad's noise gain at 6 MHz is
+  about 22, and the feedback amplifier reached 57 MHz of GBW at typical before the loop through
+  the differentiator and the main amplifier lost its margin. With the ideal values the filter
+  gave 1.50 to 1.57 MHz and 14 to 16 dB of rejection at typical (ac, typical). Faster
+  amplifiers were tried in behavioural form: 150 MHz in the feedback amplifier alone took the
+  outer loop to 21 degrees, because the main amplifier (30 MHz) then sets the crossing.
+- **The network was tuned against the transistor benches instead.** CF, Cx, C2, C1, C_M and
+  the T network's resistors were searched (Nelder-Mead on the ac bench at all five corners) for
+  the largest rejection at 6 MHz at the worst corner, with f3 centred geometrically between
+  slow_hot and fast_cold, the response above 8 MHz at least 10 dB below the passband at every
+  corner, and no passband peaking over 0.5 dB. A first search at typical alone found 35 dB
+  there, but with a notch placed on 6 MHz and a 5 dB peak at 12 MHz at slow_cold, so it was
+  dropped. The result moves feedback current from the active path into CF: CF = 170 pF,
+  C_M = 24.6 pF (C_IN = 49 pF), Cx = 140 pF, C2 = 10.8 pF, C1 = 159 pF between the midpoints
+  and 272 ohm in each arm of the T network. It gives 2.00 MHz and 23.5 dB at typical, and
+  17.9 dB at slow_hot (signoff run, schematic). The smaller C_M also cut the differentiator's
+  noise share from 6.0 to 5.1 pA/rtHz (noise, typical).
+- **Bandwidth window, attempts.** The kit's RC product spans 1.78:1 between slow_hot and
+  fast_cold, the window 1.63:1, and the filter has no trim. Attempt 1 centred the ideal
+  network at 2.05 MHz, and the real amplifiers pulled typical down to 1.50 MHz, so slow_hot fell
+  to 1.2 MHz (ac). Attempt 2 centred f3 geometrically between slow_hot and fast_cold on the
+  transistor benches: 1.54 MHz at slow_hot, 2.00 at typical and 2.70 at fast_cold (signoff run,
+  schematic), missing by 3.6% and 3.8%.
+- **The biquad's own loop near 300 MHz.** With C_M at 24.6 pF as its only load, the feedback
+  amplifier's output stage and its Miller loop peaked near 300 MHz, and the biquad's own loop
+  came within 1.4 dB of oscillating at slow_cold (13 degrees). A larger Cc did nothing there. A
+  20 pF MIM from each output to vss brought it to 51 degrees and 7 dB, for 0.4 dB of rejection
+  at typical.
+
+## Amplifiers
 
 - **The replica reset let the output common mode float.** cm_rst tied the first-stage outputs
   to a replica of the output stage, so the output stage sank exactly what its PMOS sources gave
@@ -46,7 +79,6 @@ that showed them.
   first-stage outputs to -0.57 V while the bias lines were still coming up. cm_rst now adds
   150 uA into each first-stage output with the CMFB left closed, and the error at ready is
   0.26 mV in the same run.
-
 - **Inverted amplifier.** Swapped drains of the input pair made the amplifier invert, and the
   TIA loop latched. Found from an open-loop copy with about -70 dB of gain.
 - **CMFB sense pole.** 10 kohm of sense resistance into the error pair's gates put a pole near
