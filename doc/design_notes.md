@@ -89,9 +89,12 @@ that showed them.
   degeneration cut from 560 to 450 ohm.
 - **Flicker of the first-stage loads** gave 94% of the first main amplifier's 3.5 nV/rtHz.
   Degenerated 160/2 um loads brought it to 2.2 nV/rtHz (amp_main, typical).
-- **Feedback amplifier Cc.** With Cc of 7 to 20 pF the biquad's own loop, the main loop or the
-  boost loop went unstable in the filter. Cc = 28 pF stabilised them and cost the biquad's loop
-  gain at 6 MHz.
+- **Feedback amplifier Cc and Rz.** With Cc of 7 pF the biquad's own loop went unstable in the
+  filter, and Cc of 10 to 12 pF with Rz of 0.5 to 1 kohm oscillated at 313 to 350 MHz, Rz
+  resonating with the first-stage output capacitance. Only the kick showed it, the AC margins
+  did not. Rz of 250 ohm removed the ringing but lost the left-half-plane zero and the CM loop
+  fell to 31 degrees. The cell now has Cc = 18 pF with Rz near 370 ohm, a 4 kohm resistor
+  between the halves of the CM error pair's split tail, and 3.2 pF sense bypass capacitors.
 - **Wide devices.** The continuous models fail beyond W = 1000 um per instance, so large
   devices use m.
 
