@@ -20,9 +20,10 @@ failing case, how serious it is, what was done and which row or run of this proj
        amplifier has 13 there, so its loop gain is 0.4, B falls to a third with 59 degrees of
        error, and rejection drops to 18.6 dB at typical and 17.7 dB at fast_cold.
      - serious
-     - C_IN = N C_M with N = 2 and C_M near 53 pF, so abs(B(6 MHz)) is near 10. The feedback
-       amplifier is sized for GBW into C_M and the mirror input, and its block bench prints the
-       biquad loop gain at 6 MHz.
+     - N = 2, and the first synthesis put C_M at 53 pF (C_IN = 106 pF). The feedback amplifier
+       reached 57 MHz, not the 200 MHz that the biquad needs (finding 14), so the network was
+       tuned on the transistor benches and C_M came down to 24.6 pF, with CF carrying more of
+       the stopband. Rejection is 17.9 dB at slow_hot and stays open in signoff/pending.
      - rejection (ac) at every corner; feedback_loop_phase_margin (stb, biquad loop);
        loop_gain_6mhz (amp_feedback block bench)
    * - 2
@@ -30,8 +31,9 @@ failing case, how serious it is, what was done and which row or run of this proj
        input through abs(Y_act) = abs(s C_IN B), near 1 mS, and grows at slow_hot. With 5 kohm
        resistors the total is 9.6 pA/rtHz at typical and 12.4 at slow_hot.
      - serious
-     - Rx = 0.7 kohm and a T network of 0.71 kohm, feedback amplifier below 2.5 nV/rtHz. The
-       noise bench prints each block's share, the biquad network and its amplifier apart.
+     - Rx = 0.7 kohm, a T network of 0.54 kohm after tuning, feedback amplifier near
+       2.2 nV/rtHz. The noise bench prints each block's share, the biquad network and its
+       amplifier apart: 7.1 pA/rtHz at typical and 7.4 at slow_hot in the CI run.
      - noise at typical and slow_hot (noise bench)
    * - 3
      - The budget had no flicker line. An nfet_01v8 of 10/0.5 um at 60 uA has about 17 times
@@ -118,10 +120,11 @@ failing case, how serious it is, what was done and which row or run of this proj
        of 1.5 kohm over Rx = 0.7 kohm gives 2.1. Keeping Rx at 0.7 kohm needs a T network of
        0.42 kohm and about 2.2 nF in the T network on each side.
      - serious
-     - CF is lowered to 1.25 C_IN, just above the minimum for real zeros of B, which raises
-       B(0) to 1.0. With Rx = 0.7 kohm the T network is 0.71 kohm, its capacitor 515 pF a side,
-       drawn as one 258 pF capacitor between the two midpoints. The noise of the network is
-       printed by the noise bench at slow_hot.
+     - The synthesis set CF at 1.25 C_IN, just above the minimum for real zeros of B, which
+       raises B(0) to 1.0 and allows a T network of 0.71 kohm with Rx = 0.7 kohm, its capacitor
+       drawn as one capacitor between the two midpoints. Tuning on the transistor benches then
+       settled at 0.54 kohm and B(0) = 0.78. The noise of the network is printed by the noise
+       bench at slow_hot.
      - noise at typical and slow_hot; bandwidth and rejection (ac)
 
 Review of the changes

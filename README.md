@@ -9,7 +9,7 @@ response that rejects a 6 MHz blocker. A SystemVerilog sequencer brings the macr
 power-down.
 
 ```
-            +---------------------- RF 500 ohm || CF 132 pF -----------------------+
+            +---------------------- RF 500 ohm || CF 170 pF -----------------------+
             |                                                                      |
  inp/inn ---+--> [ main amplifier ] --+------------------------------------------> outp/outn
             |    two-stage Miller,    |
@@ -24,7 +24,38 @@ power-down.
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit 07931ce
+(`.ci/run` on a clean clone, SIGNOFF OPEN). Every figure comes from the schematic: no block is
+drawn yet, so rows that name the extracted core are held to the schematic for now. The worst
+corner is named in each row, and the open rows stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth of the differential transimpedance, core extracted | at least 1.6, at most 2.6 | 2.6987 | MHz | fast_cold | 1.5435 | 2.6987 | missed on the schematic |
+| transimpedance at 100 kHz over that at 6 MHz, core extracted | at least 20 | 17.875 | dB | slow_hot | 17.875 | 30.16 | missed on the schematic |
+| rejection at 6 MHz, stretch goal | at least 26 | 23.524 | dB | typical | 23.524 | 23.524 | missed on the schematic (stretch) |
+| largest differential input impedance from 1 kHz to 6 MHz, stretch goal | at most 40 | 62.438 | ohm | slow_hot | 44.348 | 62.438 | missed on the schematic (stretch) |
+| change of a 10 uA 500 kHz tone's output with a 300 uA-peak 6 MHz blocker beside it | at most 1 | 0.095065 | dB | fast_hot | 0.013338 | 0.095065 | met on the schematic |
+| input-referred differential current noise at 1 MHz, from .noise | at most 10 | 7.4274 | pA/rtHz | slow_hot | 7.1122 | 7.4274 | met on the schematic |
+| differential transimpedance of a 500 kHz tone after wake-up, whole circuit with its sequencer | at least 59.5, at most 60.5 | 59.728 | dBohm | typical | 59.728 | 59.728 | met on the schematic |
+| differential transimpedance of a 500 kHz tone after wake-up, at every corner | at least 57.5, at most 62.5 | 58.35 | dBohm | fast_cold | 58.35 | 60.849 | met on the schematic |
+| power-down release to ready | at most 3 | 2.3136 | us | slow_cold | 2.3131 | 2.3136 | met on the schematic |
+| output common mode at ready, distance from its final value | at most 10 | 0.052735 | mV | slow_hot | 0.0003806 | 0.052735 | met on the schematic |
+| supply current in power-down with the 32 MHz clock running, sequencer as transistors, from a transient | at most 5 | 0.61293 | uA | fast_hot | 0.19658 | 0.61293 | met on the schematic |
+| supply power while filtering the tone | at most 17 | 11.055 | mW | typical | 11.055 | 11.055 | met on the schematic |
+| phase margin of the main amplifier's differential loop in the whole filter | at least 45 | 66.989 | deg | fast_cold | 66.989 | 84.295 | met on the schematic |
+| phase margin of the feedback amplifier in the biquad and of the loop through the V-I differentiator, the worse of the two | at least 45 | 50.859 | deg | slow_cold | 50.859 | 52.463 | met on the schematic |
+| phase margin of the main amplifier's common-mode loop | at least 45 | 54.392 | deg | fast_hot | 54.392 | 68.024 | met on the schematic |
+| phase margin of the feedback amplifier's common-mode loop | at least 45 | 53.986 | deg | fast_hot | 53.986 | 65.122 | met on the schematic |
+| phase margin of the V-I differentiator's gain-boost loop | at least 45 | 45.969 | deg | fast_cold | 45.969 | 55.056 | met on the schematic |
+| largest error of a bias branch current 2 us after a 1 us supply ramp, against its settled value | at most 5 | 0.042235 | pct | slow_cold | 5.6676e-05 | 0.042235 | met on the schematic |
+| differential output offset with no input, no trim, fixed-seed mismatch | at least -20, at most 20 | -3.1317 | mV | typical, 3sigma of 30 samples | -3.1317 | 2.9566 | met on the schematic |
+| 6 MHz rejection of the Verilog-A model against the transistors at the same corner | at most 1.5 |  | dB |  |  |  | not measured |
+| failed checks of the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| output bits unknown after reset, in Icarus Verilog | at most 0 |  |  |  |  |  | not measured |
+| violations after routing in the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
 ## Use
 
