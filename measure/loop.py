@@ -38,6 +38,17 @@ def unity_crossings(freq, loop_gain):
     return crossings
 
 
+def real_axis_crossings(loop_gain):
+    """Where T crosses the real axis: the real part there, and whether it crosses upward."""
+    loop_gain = np.asarray(loop_gain)
+    for index in range(1, len(loop_gain)):
+        a, b = loop_gain[index - 1], loop_gain[index]
+        if (a.imag > 0) == (b.imag > 0) or a.imag == b.imag:
+            continue
+        share = a.imag / (a.imag - b.imag)
+        yield a.real + share * (b.real - a.real), b.imag > a.imag
+
+
 def encirclements(loop_gain):
     """Net clockwise encirclements of -1 by T over the whole Nyquist contour.
 
@@ -45,15 +56,7 @@ def encirclements(loop_gain):
     have fallen below unity; the negative half of the contour mirrors the positive one.
     """
     loop_gain = np.asarray(loop_gain)
-    count = 0
-    for index in range(1, len(loop_gain)):
-        a, b = loop_gain[index - 1], loop_gain[index]
-        if (a.imag > 0) == (b.imag > 0) or a.imag == b.imag:
-            continue
-        share = a.imag / (a.imag - b.imag)
-        real = a.real + share * (b.real - a.real)
-        if real < -1:
-            count += 1 if b.imag > a.imag else -1
+    count = sum(1 if upward else -1 for real, upward in real_axis_crossings(loop_gain) if real < -1)
     if loop_gain[0].real < -1 and abs(loop_gain[0].imag) < 1e-3 * abs(loop_gain[0]):
         count += 1
     return 2 * count
@@ -103,14 +106,5 @@ def gain_margin_db(loop_gain):
     Crossings with abs(T) above one are not margins and are left out; with none left the
     loop never reaches -180 degrees below unity, and 99 dB stands for no limit.
     """
-    loop_gain = np.asarray(loop_gain)
-    margins = []
-    for index in range(1, len(loop_gain)):
-        a, b = loop_gain[index - 1], loop_gain[index]
-        if (a.imag > 0) == (b.imag > 0) or a.imag == b.imag:
-            continue
-        share = a.imag / (a.imag - b.imag)
-        real = a.real + share * (b.real - a.real)
-        if -1 < real < 0:
-            margins.append(-20 * math.log10(-real))
+    margins = [-20 * math.log10(-real) for real, _ in real_axis_crossings(loop_gain) if -1 < real < 0]
     return min(margins) if margins else 99.0
