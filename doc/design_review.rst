@@ -69,8 +69,9 @@ failing case, how serious it is, what was done and which row or run of this proj
        differentiator, and the gain-boost loop has its own row.
      - feedback_loop_phase_margin and boost_loop_phase_margin (stb) at every corner
    * - 7
-     - The plan let Q of B be chosen from 2 to 4, but the biquad of the reference thesis
-       (section 3.3, Figure 18) fixes Q as w0 over the zero placed in its T network.
+     - The plan let Q of B be chosen from 2 to 4, but the single-amplifier biquad of "Design of
+       a 20 MHz Transimpedance Low-Pass Filter with an Adapted 3rd Order Inverse Chebyshev
+       Response" (section 3.3, Figure 18) fixes Q as w0 over the zero placed in its T network.
      - moderate
      - The synthesis places the lower zero of B in the T network, which fixes Q near 2.9, and
        scales the whole network in frequency until f3 is on target.
