@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test check signoff typical plots clean
+.PHONY: all build test check signoff typical op-listings clean
 
 all: build
 
@@ -46,8 +46,14 @@ typical: build
 signoff: build
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
-plots:
-	$(PYTHON) doc/plots.py
+# Operating points at slow_cold, the headroom corner, as the block benches write them
+OP_BENCHES := bias_block:citra_bias amp_main:citra_ota_main amp_feedback:citra_ota_fb differentiator:citra_vi_diff
+op-listings: build
+	for pair in $(OP_BENCHES); do \
+	    bench=$${pair%%:*}; cell=$${pair##*:}; \
+	    signoff sim signoff/citra.toml $$bench --corner slow_cold >/dev/null || exit 1; \
+	    cp build/signoff/citra.sim.$$bench/spec/$$bench/slow_cold/op.txt doc/op/$$cell.slow_cold.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

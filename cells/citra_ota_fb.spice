@@ -52,7 +52,7 @@ XCln outn vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * COMPENSATION
 * 18 pF Miller capacitors, Rz moves the zero into the left half plane near 28 MHz
 * Cc trades the stopband against the filter's outer and main loops, which lose phase as this
-* amplifier speeds up. Below 18 pF the outer loop falls under 60 deg at typical.
+* amplifier speeds up. With the first network, below 18 pF the outer loop fell under 60 deg.
 * Rz must stay near 370 ohm because larger values ring with the x1 capacitance near 300 MHz.
 XRz_p x1p zp vss sky130_fd_pr__res_high_po w=2.85 l=1.99 ; 370 ohm, nulling zero near 28 MHz
 XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=94.9 l=94.9 ; 18 pF Miller capacitor
@@ -86,7 +86,9 @@ XRe_dd sedump vss vss sky130_fd_pr__res_high_po w=1 l=9.91
 XMgcm_off gcm en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-MODE RESET
-* x1p and x1n are tied to a 1:9 replica of the output stage, fed only during reset
+* x1p and x1n are tied to a 1:9 replica of the output stage, fed only during reset. Here,
+* unlike in the main amplifier, the outputs' common mode is held during reset through the T
+* network and Rx by the main amplifier's outputs.
 XMr_src rsrc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=44 ad=31.9 as=33.35 pd=232.8 ps=243.3 ; 100 uA
 XMr_on rref rst_b rsrc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMr_d rref rref vss vss sky130_fd_pr__nfet_01v8 w=33.33 l=0.18 nf=7 ad=5.523 as=5.523 pd=40.41 ps=40.41

@@ -8,7 +8,7 @@
 * t_en is the rise of bias_en. The main amplifier's outputs and the differentiator's input
 * node start at a rail and reach vocm 100 ns later. cm_rst falls 1.25 us after bias_en and
 * ready follows 1 us after that.
-.param en0=1.8 en1=1.8 rst0=0 iref0=10u iref1=10u far0={0.25*vdd} vx0={0.25*vdd}
+.param en0=1.8 en1=1.8 rst0=0 iref0=50u iref1=50u far0={0.25*vdd} vx0={0.25*vdd}
 .param t_en=1u t_rel=2.25u t_open=2.75u
 * injections: dm voltage, dmi current, vin open-loop source, vac vocm stimulus
 .param dm=0 dmi=0 vin=0 vac=0
@@ -29,6 +29,8 @@ Iref ibias 0 pwl(0 {iref0} {t_en} {iref0} {t_en+1n} {iref1})
 XA vdda 0 inp inn ap an vocm ibias bias_en cm_rst citra_ota_fb
 
 * loop break at the output pins, network side positive
+* Here the differentiator is C_M into a resistor, with no path back through the main amplifier,
+* so pm_diff_deg is this bench's loop only. The filter's loops are judged by the stb bench.
 Vbp op ap dc 0 ac {dm/2}
 Vbn on an dc 0 ac {-dm/2}
 Ibp 0 op dc 0 ac {dmi/2}
@@ -38,10 +40,10 @@ Ibn 0 on dc 0 ac {-dmi/2}
 Xnetwork 0 vx vx inp inn on op citra_biquad_network
 
 * differentiator input: C_M into about 400 ohm at vocm, bottom plate on the driven side
-XCMp op cmp sky130_fd_pr__cap_mim_m3_1 w=163 l=163
-XCMn on cmn sky130_fd_pr__cap_mim_m3_1 w=163 l=163
-Cbot_mp op 0 0.8p
-Cbot_mn on 0 0.8p
+XCMp op cmp sky130_fd_pr__cap_mim_m3_1 w=110.9 l=110.9
+XCMn on cmn sky130_fd_pr__cap_mim_m3_1 w=110.9 l=110.9
+Cbot_mp op 0 0.37p
+Cbot_mn on 0 0.37p
 XRmp cmp n07 0 sky130_fd_pr__res_high_po w=2.85 l=2.26
 XRmn cmn n07 0 sky130_fd_pr__res_high_po w=2.85 l=2.26
 Cwire_p op 0 100f
@@ -51,7 +53,7 @@ Cwire_n on 0 100f
 * DC feedback through 1 kH, inputs AC-grounded through 1 F, loaded by the T network's 708 ohm
 XB vddb 0 binp binn bop bon vocmb ibiasb vddb 0 citra_ota_fb
 Rvocmb vcm_ref vocmb 40k
-Irefb ibiasb 0 10u
+Irefb ibiasb 0 50u
 Lfp bop binn 1k
 Lfn bon binp 1k
 Csp binp sp 1
@@ -120,7 +122,8 @@ while which < 2
     if up*dn <= 0
       let frac = up/(up-dn)
       let phx = ph[k-1] + frac*(ph[k]-ph[k-1])
-      let pmk = 180 - abs(phx)
+      let phw = phx - 360*floor((phx + 180)/360)
+      let pmk = 180 - abs(phw)
       if pmk < pm
         let pm = pmk
       end
@@ -196,7 +199,7 @@ echo "pd_leak_ua = $&pd_leak_ua"
 * is taken at ready against the settled value.
 alterparam en0=0
 alterparam en1=1.8
-alterparam iref1=10u
+alterparam iref1=50u
 alterparam rst0=1.8
 alterparam far0=$vsup
 alterparam vx0=$vsup

@@ -8,7 +8,7 @@
 * t_en is the rise of bias_en. The macro leaves power-down 0.1 us earlier, the next stage's
 * bias node ramps from its rail to 0.7 V between 50 ns and 550 ns after that, cm_rst falls
 * 1.25 us after bias_en, the output clamp opens 0.5 us later and ready follows 0.5 us after it.
-.param en0=1.8 en1=1.8 rst0=0 clamp0=0 iref0=10u iref1=10u far0=0.7 vx0={0.25*vdd}
+.param en0=1.8 en1=1.8 rst0=0 clamp0=0 iref0=50u iref1=50u far0=0.7 vx0={0.25*vdd}
 .param t_en=1u t_rel=2.25u t_open=2.75u
 * injections: dm voltage, dmi current, vin open-loop source, vac vocm stimulus
 .param dm=0 dmi=0 vin=0 vac=0
@@ -59,7 +59,7 @@ Rnn inn 0 1meg
 * DC feedback through 1 kH, inputs AC-grounded through 1 F, resistive loads only
 XB vddb 0 binp binn bop bon vocmb ibiasb vddb 0 citra_ota_main
 Rvocmb vcm_ref vocmb 40k
-Irefb ibiasb 0 10u
+Irefb ibiasb 0 50u
 Lfp bop binn 1k
 Lfn bon binp 1k
 Csp binp sp 1
@@ -135,7 +135,8 @@ while which < 2
     if up*dn <= 0
       let frac = up/(up-dn)
       let phx = ph[k-1] + frac*(ph[k]-ph[k-1])
-      let pmk = 180 - abs(phx)
+      let phw = phx - 360*floor((phx + 180)/360)
+      let pmk = 180 - abs(phw)
       if pmk < pm
         let pm = pmk
       end
@@ -208,7 +209,7 @@ echo "pd_leak_ua = $&pd_leak_ua"
 * is taken at ready against the settled value.
 alterparam en0=0
 alterparam en1=1.8
-alterparam iref1=10u
+alterparam iref1=50u
 alterparam rst0=1.8
 alterparam clamp0=1.8
 alterparam far0=$vsup

@@ -4,9 +4,9 @@ Ven bias_en 0 {vdd}
 .include ../common.sp
 Xref iref bench_reference
 Xbias vdd 0 iref bias_en vocm ib_main ib_fb ib_diff citra_bias
-XMmain ib_main ib_main vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74
-XMfb ib_fb ib_fb vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74
-XMdiff ib_diff ib_diff vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMmain ib_main ib_main vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=20 ad=15.95 as=17.55 pd=115.8 ps=127.4
+XMfb ib_fb ib_fb vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=20 ad=15.95 as=17.55 pd=115.8 ps=127.4
+XMdiff ib_diff ib_diff vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=10 ad=4.35 as=5.22 pd=34.9 ps=41.9
 
 .control
 op

@@ -5,7 +5,7 @@
 * SUPPLIES AND CONTROLS
 Vdd vdd 0 {vdd}
 Vocm vocm 0 {vcm}
-Iref ibias 0 PWL(0 10u 4u 10u 4.001u 0)
+Iref ibias 0 PWL(0 50u 4u 50u 4.001u 0)
 Ven bias_en 0 PWL(0 {vdd} 4u {vdd} 4.001u 0)
 Vrst cm_rst 0 0
 

@@ -94,5 +94,5 @@ command installed on these machines. scipy is needed only for design/synthesis.p
 | benches/ | ngspice decks: ac, blocker, noise, system, idle, stb, startup, offset, and block benches in benches/blocks/ |
 | measure/ | the Python measurements run after each deck; tests/ holds their tests |
 | design/ | the ideal synthesis of the feedback network |
-| doc/ | design review, design notes, operating points at slow_cold |
+| doc/ | design review, design notes, and in doc/op/ the operating points at slow_cold, written by `make op-listings` from the block benches |
 | signoff/ | the sign-off configuration, the locked limits and the open items |

@@ -78,7 +78,10 @@ that showed them.
   from final at ready (system, typical, second copy). The Miller capacitors also pulled the
   first-stage outputs to -0.57 V while the bias lines were still coming up. cm_rst now adds
   150 uA into each first-stage output with the CMFB left closed, and the error at ready is
-  0.26 mV in the same run.
+  0.26 mV in the same run. The feedback amplifier keeps the replica reset: its outputs reach
+  the main amplifier's through the T network and Rx, and the same extra-current reset in it
+  left 137 mV of error at fast_hot in its block bench (amp_feedback), against 1.6 mV with the
+  replica.
 - **Inverted amplifier.** Swapped drains of the input pair made the amplifier invert, and the
   TIA loop latched. Found from an open-loop copy with about -70 dB of gain.
 - **CMFB sense pole.** 10 kohm of sense resistance into the error pair's gates put a pole near
