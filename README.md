@@ -24,7 +24,7 @@ power-down.
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit 83601e6
+The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit be51312
 (`.ci/run` on a clean clone, SIGNOFF OPEN). Every figure comes from the schematic: no block is
 drawn yet, so rows that name the extracted core are held to the schematic for now. The worst
 corner is named in each row, and the open rows stand in signoff/pending with their reasons.
