@@ -3,26 +3,26 @@
 * INPUT ELEMENT, RX || CX
 XRxp inp sump vss sky130_fd_pr__res_high_po w=2.85 l=4.88 ; 700 ohm, noise sets it low
 XRxn inn sumn vss sky130_fd_pr__res_high_po w=2.85 l=4.88
-XCxp inp sump sky130_fd_pr__cap_mim_m3_1 w=265.0 l=265.0 ; 140 pF, upper real zero of B
-XCxn inn sumn sky130_fd_pr__cap_mim_m3_1 w=265.0 l=265.0
-Cxp_bottom sump vss 2.1p
-Cxn_bottom sumn vss 2.1p
+XCxp inp sump sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6 ; 100 pF, upper real zero of B
+XCxn inn sumn sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
+Cxp_bottom sump vss 1.5p
+Cxn_bottom sumn vss 1.5p
 
 * T NETWORK
 * C1 sits between the two midpoints, so each side sees twice its value in differential mode
 * at a quarter of the area of two grounded capacitors.
-XRt1p outp midp vss sky130_fd_pr__res_high_po w=2.85 l=1.13 ; 272 ohm, B(0) = 2 R / Rx = 0.78
-XRt2p midp sump vss sky130_fd_pr__res_high_po w=2.85 l=1.13
-XRt1n outn midn vss sky130_fd_pr__res_high_po w=2.85 l=1.13
-XRt2n midn sumn vss sky130_fd_pr__res_high_po w=2.85 l=1.13
-XC1 midp midn sky130_fd_pr__cap_mim_m3_1 w=282.3 l=282.3 ; 159 pF, 319 pF per side, sets the T network's zero
-C1_bottom midn vss 2.4p
+XRt1p outp midp vss sky130_fd_pr__res_high_po w=2.85 l=1.82 ; 350 ohm, B(0) = 2 R / Rx = 1.0
+XRt2p midp sump vss sky130_fd_pr__res_high_po w=2.85 l=1.82
+XRt1n outn midn vss sky130_fd_pr__res_high_po w=2.85 l=1.82
+XRt2n midn sumn vss sky130_fd_pr__res_high_po w=2.85 l=1.82
+XC1 midp midn sky130_fd_pr__cap_mim_m3_1 w=418.3 l=418.3 ; 350 pF, 700 pF per side, sets the T network's zero
+C1_bottom midn vss 5.2p
 
 * FEEDBACK CAPACITOR C2
-XC2p sump outp sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5 ; 10.8 pF sets w0 with the T network
-XC2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5
-C2p_bottom outp vss 0.16p
-C2n_bottom outn vss 0.16p
+XC2p sump outp sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 ; 10 pF sets w0 with the T network
+XC2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+C2p_bottom outp vss 0.15p
+C2n_bottom outn vss 0.15p
 
 Csump_wire sump vss 50f
 Csumn_wire sumn vss 50f

@@ -1,6 +1,6 @@
 .subckt citra_vi_diff vdd vss vinp vinn ioutp ioutn ibias bias_en cm_rst
-* C_M = 24.6 pF a side; the bottom plate sits on the driven input
-.param cm_side = 110.9
+* C_M = 30 pF a side; the bottom plate sits on the driven input
+.param cm_side = 122.5
 .param cm_bottom = {0.015 * 2e-15 * cm_side * cm_side}
 
 * ENABLE LOGIC
@@ -13,7 +13,7 @@ XMb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=10 ad=4.35 as=5.22 p
 XMb_off ibias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT CAPACITORS
-XCm_p x_p vinp sky130_fd_pr__cap_mim_m3_1 w={cm_side} l={cm_side} ; C_M, 24.6 pF
+XCm_p x_p vinp sky130_fd_pr__cap_mim_m3_1 w={cm_side} l={cm_side} ; C_M, 30 pF
 XCm_n x_n vinn sky130_fd_pr__cap_mim_m3_1 w={cm_side} l={cm_side}
 Cbp_p vinp vss {cm_bottom}
 Cbp_n vinn vss {cm_bottom}
