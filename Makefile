@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test check signoff typical op-listings clean
+.PHONY: all build test check signoff typical op-listings mismatch crossings clean
 
 all: build
 
@@ -54,6 +54,33 @@ op-listings: build
 	    signoff sim signoff/citra.toml $$bench --corner slow_cold >/dev/null || exit 1; \
 	    cp build/signoff/citra.sim.$$bench/spec/$$bench/slow_cold/op.txt doc/op/$$cell.slow_cold.txt || exit 1; \
 	done
+
+# A bench run that misses a row exits 1 and is still a record; an error (2 and above) or a run
+# that printed no figures stops the target.
+define record_bench
+	signoff sim $(1) $(2) --corner $(3) $(4) > $(5); status=$$?; \
+	if [ $$status -ge 2 ] || ! grep -q "^$(2) $(3)" $(5); then cat $(5); exit 1; fi
+endef
+
+# Fixed-seed mismatch of the ac bench at typical and at the worst corner of rejection
+MISMATCH_CORNERS := typical slow_hot
+MISMATCH_SEED := 2026
+mismatch: build
+	mkdir -p build/mismatch
+	for corner in $(MISMATCH_CORNERS); do \
+	    $(call record_bench,signoff/citra.toml,ac,$$corner,--samples 30 --seed $(MISMATCH_SEED),build/mismatch/ac.$$corner.log); \
+	    grep "^ac $$corner" build/mismatch/ac.$$corner.log; \
+	done
+
+# Each block's shortest bench, and the ac and stb benches, at the crossings of design/crossings.toml
+CROSSINGS := fast_hot_low_supply slow_cold_high_supply slow_devices_low_rc fast_devices_high_rc
+CROSSING_BENCHES := bias_block amp_main amp_feedback differentiator ac stb
+crossings: build
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    $(call record_bench,design/crossings.toml,$$bench,$$corner,,build/crossings/$$bench.$$corner.log); \
+	    grep "^$$bench $$corner\|^row.*missed" build/crossings/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf build spec

@@ -13,7 +13,7 @@ Xloadp outp next bench_load
 Xloadn outn next bench_load
 
 .control
-save i(vdd) @m.xtia.xbias.xmmain.msky130_fd_pr__nfet_01v8[id] @m.xtia.xbias.xmfb.msky130_fd_pr__nfet_01v8[id] @m.xtia.xbias.xmdiff.msky130_fd_pr__nfet_01v8[id] @m.xtia.xmain.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xtia.xbiquad.xamp.xmtail.msky130_fd_pr__pfet_01v8[id]
+save i(vdd) @m.xtia.xbias.xmmain.msky130_fd_pr__nfet_01v8[id] @m.xtia.xbias.xmfb.msky130_fd_pr__nfet_01v8[id] @m.xtia.xbias.xmdiff.msky130_fd_pr__nfet_01v8[id] @m.xtia.xmain.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xtia.xbiquad.xamp.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xtia.xdiff.xma_p.msky130_fd_pr__nfet_01v8[id] @m.xtia.xdiff.xmn_in_p.msky130_fd_pr__nfet_01v8[id]
 tran 2n 12u 0 5n
 linearize
 let main = @m.xtia.xbias.xmmain.msky130_fd_pr__nfet_01v8[id]
@@ -21,9 +21,11 @@ let feedback = @m.xtia.xbias.xmfb.msky130_fd_pr__nfet_01v8[id]
 let differentiator = @m.xtia.xbias.xmdiff.msky130_fd_pr__nfet_01v8[id]
 let main_tail = @m.xtia.xmain.xmtail.msky130_fd_pr__pfet_01v8[id]
 let feedback_tail = @m.xtia.xbiquad.xamp.xmtail.msky130_fd_pr__pfet_01v8[id]
+let boost = @m.xtia.xdiff.xma_p.msky130_fd_pr__nfet_01v8[id]
+let mirror_input = @m.xtia.xdiff.xmn_in_p.msky130_fd_pr__nfet_01v8[id]
 let supply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt main feedback differentiator main_tail feedback_tail supply
+wrdata startup.txt main feedback differentiator main_tail feedback_tail boost mirror_input supply
 .endc
 .end

@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.response import bandwidth, largest, rejection_db
+from measure.response import bandwidth, largest, rejection_db, stopband_db
 from measure.waves import complex_column, figure, read_table, run_dir
 
 
@@ -12,6 +12,9 @@ def main():
     zin = np.abs(complex_column(table, "zin"))
     figure("bw_mhz", bandwidth(freq, zt) / 1e6)
     figure("rejection_db", rejection_db(freq, zt))
+    stopband, worst_at = stopband_db(freq, zt)
+    figure("stopband_db", stopband)
+    figure("stopband_worst_mhz", worst_at / 1e6)
     figure("zin_ohm", largest(freq, zin, 1e3, 6e6))
     figure("zt_100k_dbohm", 20 * np.log10(np.interp(np.log(1e5), np.log(freq), zt)))
 

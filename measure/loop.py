@@ -49,17 +49,13 @@ def real_axis_crossings(loop_gain):
         yield a.real + share * (b.real - a.real), b.imag > a.imag
 
 
-def encirclements(loop_gain):
-    """Net clockwise encirclements of -1 by T over the whole Nyquist contour.
-
-    The sweep runs from a frequency low enough for T to be real to one high enough for T to
-    have fallen below unity; the negative half of the contour mirrors the positive one.
-    """
-    loop_gain = np.asarray(loop_gain)
-    count = sum(1 if upward else -1 for real, upward in real_axis_crossings(loop_gain) if real < -1)
-    if loop_gain[0].real < -1 and abs(loop_gain[0].imag) < 1e-3 * abs(loop_gain[0]):
-        count += 1
-    return 2 * count
+def low_frequency_gain(loop_gain):
+    """T at the first point of the sweep, where it must still be real: its sign shows a loop that
+    is regenerative when broken."""
+    first = complex(np.asarray(loop_gain)[0])
+    if abs(first.imag) > 0.05 * abs(first):
+        raise MeasureError("the loop gain is not yet real at the start of the sweep")
+    return first.real
 
 
 def margin(freq, loop_gain, stable):

@@ -18,6 +18,14 @@ def rejection_db(freq, magnitude, passband=100e3, stopband=6e6):
     return 20 * np.log10(value_at(freq, magnitude, passband) / value_at(freq, magnitude, stopband))
 
 
+def stopband_db(freq, magnitude, passband=100e3, low=6e6, high=30e6):
+    """The least attenuation against the passband anywhere from low to high, and where it is."""
+    peak = largest(freq, magnitude, low, high)
+    inside = (np.asarray(freq) >= low) & (np.asarray(freq) <= high)
+    where = float(np.asarray(freq)[inside][np.argmax(np.asarray(magnitude)[inside])])
+    return 20 * np.log10(value_at(freq, magnitude, passband) / peak), where
+
+
 def largest(freq, magnitude, low, high):
     freq = np.asarray(freq)
     inside = (freq >= low) & (freq <= high)

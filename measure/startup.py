@@ -5,10 +5,9 @@ from measure.waves import MeasureError, figure, read_table, run_dir
 RAMP_END = 1.1e-6
 CHECK_AFTER = 2e-6
 SETTLED_WINDOW = 1e-6
-# The bias lines and the amplifiers' tails, which mirror their lines directly. The differentiator
-# has no such branch: its mirror currents are set by its boost loop, which the sequencer's reset
-# brings up. The supply current is printed too, and holds that loop.
-BRANCHES = ("main", "feedback", "differentiator", "main_tail", "feedback_tail")
+# The bias lines and the amplifiers' tails mirror their lines directly. The differentiator's boost
+# device and NMOS mirror input are set by its gain-boost loop, which must come up by itself.
+BRANCHES = ("main", "feedback", "differentiator", "main_tail", "feedback_tail", "boost", "mirror_input")
 
 
 def error_pct(time, current, check, settled_from):

@@ -1,4 +1,4 @@
-from measure.loop import encirclements, gain_margin_db, margin, middlebrook, settles
+from measure.loop import gain_margin_db, low_frequency_gain, margin, middlebrook, settles
 from measure.waves import complex_column, figure, read_table, run_dir
 
 BREAKS = ("main", "own", "outer", "boost", "cmm", "cmf")
@@ -26,9 +26,12 @@ def main():
         va, vb, ia, ib = (complex_column(table, f"{name}_{p}") for p in PARTS)
         loops[name] = middlebrook(va, vb, ia, ib)
     margins = {name: margin(freq, loop, stable) for name, loop in loops.items()}
-    for name, loop in loops.items():
-        figure(f"encirclements_{name}", encirclements(loop))
-        figure(f"gain_margin_{name}_db", gain_margin_db(loop))
+    gain_margins = {name: gain_margin_db(loop) for name, loop in loops.items()}
+    for name, value in gain_margins.items():
+        figure(f"gain_margin_{name}_db", value)
+    figure("gain_margin_db", worse(*gain_margins.values()))
+    figure("cm_main_dc_gain", low_frequency_gain(loops["cmm"]))
+    figure("cm_feedback_dc_gain", low_frequency_gain(loops["cmf"]))
 
     figure("pm_main_deg", margins["main"])
     figure("pm_biquad_deg", margins["own"])

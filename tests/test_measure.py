@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import noise, raw, response, spectrum, startup, system, wake, waves
-from measure.loop import closed_to_loop, encirclements, gain_margin_db, margin, middlebrook, settles, unity_crossings
+from measure.loop import closed_to_loop, gain_margin_db, low_frequency_gain, margin, middlebrook, settles, unity_crossings
 from measure.stb import worse
 from measure.waves import MeasureError
 
@@ -36,6 +36,31 @@ def test_rejection_sign():
     expected = 20 * math.log10(abs(1 / (1 + 1j / 6)) / abs(1 / (1 + 10j)))
     assert response.rejection_db(FREQ, magnitude) == pytest.approx(expected, abs=0.05)
     assert response.rejection_db(FREQ, 1 / magnitude) == pytest.approx(-expected, abs=0.05)
+
+
+def test_stopband_of_first_order_is_its_low_edge():
+    magnitude = first_order(600e3)
+    expected = 20 * math.log10(abs(1 / (1 + 1j / 6)) / abs(1 / (1 + 10j)))
+    stopband, where = response.stopband_db(FREQ, magnitude)
+    assert stopband == pytest.approx(expected, abs=0.05)
+    assert where == pytest.approx(6e6, rel=0.02)
+
+
+def test_stopband_finds_the_rebound_above_a_notch():
+    # a notch at 8 MHz on a first-order slope: the response climbs back to the top of the band
+    s = 1j * FREQ
+    magnitude = np.abs((1 + (s / 8e6) ** 2) / (1 + s / 600e3))
+    stopband, where = response.stopband_db(FREQ, magnitude)
+    top = float(np.interp(np.log(30e6), np.log(FREQ), magnitude))
+    assert where == pytest.approx(30e6, rel=0.02)
+    assert stopband == pytest.approx(20 * math.log10(float(np.interp(np.log(1e5), np.log(FREQ), magnitude)) / top), abs=0.05)
+    assert response.stopband_db(FREQ, magnitude[::-1])[0] != pytest.approx(stopband, abs=1)
+
+
+def test_stopband_needs_the_band():
+    inside = FREQ < 20e6
+    with pytest.raises(MeasureError):
+        response.stopband_db(FREQ[inside], first_order(600e3)[inside])
 
 
 def test_largest_in_both_orders():
@@ -120,8 +145,9 @@ def test_margin_negative_when_unstable():
     loop = two_pole(3000, [1e4, 3e6, 3e6])
     angles = [a for _, a in unity_crossings(FREQ, loop)]
     assert len(angles) == 1 and -260 < angles[0] < -200
-    assert encirclements(loop) != 0
-    assert margin(FREQ, loop, encirclements(loop) == 0) == pytest.approx(-(180 - abs((angles[0] + 180) % 360 - 180)), abs=0.5)
+    characteristic = np.poly1d([1 / 3e6, 1]) ** 2 * np.poly1d([1 / 1e4, 1]) + 3000
+    assert np.any(characteristic.r.real > 0)
+    assert margin(FREQ, loop, False) == pytest.approx(-(180 - abs((angles[0] + 180) % 360 - 180)), abs=0.5)
     assert margin(FREQ, loop, True) > 0
 
 
@@ -139,14 +165,12 @@ def test_margin_positive_for_rising_crossing_past_180():
     loop, stable = resonant_loop(3)
     first = unity_crossings(FREQ, loop)[0]
     assert stable and first[1] < -180
-    assert encirclements(loop) == 0
     assert margin(FREQ, loop, True) == pytest.approx(180 - abs((first[1] + 180) % 360 - 180), abs=0.5)
 
 
 def test_margin_negative_for_unstable_resonant_loop():
     loop, stable = resonant_loop(5)
     assert not stable
-    assert encirclements(loop) != 0
     assert margin(FREQ, loop, stable) < 0
 
 
@@ -193,6 +217,16 @@ def test_gain_margin_of_three_poles():
 def test_gain_margin_ignores_crossings_above_unity():
     assert gain_margin_db(two_pole(16.0, [1e6, 1e6, 1e6])) == 99.0
     assert gain_margin_db(two_pole(10.0, [1e6, 1e7])) == 99.0
+
+
+def test_low_frequency_gain_keeps_its_sign():
+    assert low_frequency_gain(two_pole(52.0, [1e6, 1e7])) == pytest.approx(52.0, rel=1e-3)
+    assert low_frequency_gain(two_pole(-52.0, [1e6, 1e7])) == pytest.approx(-52.0, rel=1e-3)
+
+
+def test_low_frequency_gain_needs_a_real_start():
+    with pytest.raises(MeasureError):
+        low_frequency_gain(two_pole(52.0, [1e2, 1e7]))
 
 
 def test_closed_to_loop_inverts():
