@@ -13,11 +13,11 @@ STB_COPIES := build/stb/citra_vi_diff_boost.spice build/stb/citra_ota_main_cm.sp
 
 build: seq $(STB_COPIES)
 
-# stb bench copies, each with one loop's net split for a probe: the differentiator's boost
-# output from the mirror gates, and each amplifier's CM sense node from its error-pair gate
+# stb bench copies, each with one loop's net split for a probe: the differentiator's first
+# boost stage from the gates it drives, and each amplifier's CM sense node from its error-pair gate
 build/stb/citra_vi_diff_boost.spice: cells/citra_vi_diff.spice benches/break_loop.py
 	mkdir -p $(@D)
-	$(PYTHON) benches/break_loop.py $< citra_vi_diff gn_p XMn_in_p XMn_oa_p XMn_ob_p XCc_p --name citra_vi_diff_boost > $@.tmp
+	$(PYTHON) benches/break_loop.py $< citra_vi_diff a_p XMpb_p XMpc_p --name citra_vi_diff_boost > $@.tmp
 	mv $@.tmp $@
 
 build/stb/citra_ota_main_cm.spice: cells/citra_ota_main.spice benches/break_loop.py

@@ -353,3 +353,26 @@ def test_mean_over_weights_by_time():
 def test_mean_over_needs_the_window():
     with pytest.raises(MeasureError):
         wake.mean_over(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.0, 2.0)
+
+
+# DIFFERENTIATOR OPERATING POINT
+
+SHOW = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xdut.xmx_off_p.msky m.xdut.xma_p.msky130_ m.xloop.xma_p.msky130
+      model xdut.xmx_off_p:nshort xdut.xma_p:nshort_mod xloop.xma_p:nshort_mo
+         id           5.54561e-20           0.000280650           0.000280650
+        vgs           3.86519e-09              0.762              0.762
+        vds              0.734853              0.383              0.383
+        vth              0.882821              0.635              0.635
+      vdsat             0.0335886              0.124              0.124
+         gm           2.24139e-18           0.0038              0.0038
+"""
+
+
+def test_listing_keeps_the_cell_and_puts_open_switches_last():
+    from measure.differentiator import listing
+    text = listing(SHOW)
+    rows = text.splitlines()
+    assert rows[1].split()[0] == "xma_p"
+    assert "xloop" not in text
+    assert rows[-1].endswith("xmx_off_p")

@@ -1,11 +1,21 @@
 * V-I differentiator block bench
+.include ../../build/stb/citra_vi_diff_boost.spice
 .options klu=0
 .param vcm = {0.25 * vdd}
 
+* The ideal transadmittance uses the cell's C_M at the corner's MIM density. Keep these two
+* in step with the unit MIMs of XCm_p in cells/citra_vi_diff.spice.
+.param cm_units = 18
+.param cm_side = 28.7
+.param cm_ideal = {cm_units * sw_cap_mim_ca * (cm_side + sw_cap_mim_dw * 1e6) * (cm_side + sw_cap_mim_dw * 1e6)}
+Vcm_ideal cm_ideal 0 {cm_ideal * 1e12}
+
 * SUPPLIES AND CONTROLS
 Vdd vdd 0 {vdd}
+Vdd_loop vdd_loop 0 {vdd}
 Vocm vocm 0 {vcm}
 Iref ibias 0 PWL(0 50u 4u 50u 4.001u 0)
+Iref_loop ibias_loop 0 PWL(0 50u 4u 50u 4.001u 0)
 Ven bias_en 0 PWL(0 {vdd} 4u {vdd} 4.001u 0)
 Vrst cm_rst 0 0
 
@@ -30,76 +40,104 @@ Clp tp 0 15p
 Cln tn 0 15p
 Hout nout 0 Vsp 1
 
+* BOOST LOOP
+* A copy of the cell with the first boost stage's output a_p split from the Mpb and Mpc
+* gates, in the same source and load, for the two injections.
+Rsp_loop vocm lvinp 50 noisy=0
+Rsn_loop vocm lvinn 50 noisy=0
+XLOOP vdd_loop 0 lvinp lvinn loutp loutn ibias_loop bias_en cm_rst boost boost_load citra_vi_diff_boost
+Vboost boost_load boost dc 0 ac 0
+Iboost 0 boost_load dc 0 ac 0
+Rlp_loop loutp vocm 50 noisy=0
+Rln_loop loutn vocm 50 noisy=0
+Clp_loop loutp 0 15p
+Cln_loop loutn 0 15p
+
 .control
-save all
+set wr_singlescale
+set wr_vecnames
 op
 let vcmv = v(vocm)
 set vcms = "$&vcmv"
+let cmv = v(cm_ideal) * 1e-12
+set cm_ideal = "$&cmv"
 show m : id vgs vds vth vdsat gm > op.txt
-print v(xdut.x_p) v(xdut.gn_p) v(xdut.gp_p) v(xdut.a_p) v(ibias) v(ioutp) >> op.txt
+print v(xdut.x_p) v(xdut.a_p) v(xdut.gn_p) v(xdut.gp_p) v(xdut.q_p) v(xdut.gh_p) v(ibias) v(ioutp) >> op.txt
 let i_vdd_ma = -i(vdd) * 1e3
 let out_dc_ua = i(vsp) * 1e6
 echo "i_vdd_ma = $&i_vdd_ma"
 echo "out_dc_ua = $&out_dc_ua"
 
-ac dec 20 10k 300meg
-* the MIM bottom plate load on vinp (1.5% of C_M in the cell) is taken out of the input current
-let cbottom = 0.797e-12
-let icm = i(vcp) - j(2 * pi * frequency * cbottom) * v(vinp)
-let gain = mag(i(vsp)) / mag(icm)
-let zx = mag(v(xdut.x_p)) / mag(icm)
-meas ac gain_1mhz find gain at=1meg
-meas ac gain_30mhz find gain at=30meg
-meas ac zx_30mhz_ohm find zx at=30meg
+* SMALL SIGNAL
+ac dec 40 10k 300meg
+let cm = $cm_ideal
+let w = 2 * pi * frequency
+let zx = mag(v(xdut.x_p) / i(vcp))
+let zx_band = zx * (frequency ge 100k) * (frequency le 6meg)
+let zx_max_ohm = vecmax(zx_band)
+let yratio = i(vsp) / v(vinp) / (2 * j(w) * cm)
+let yerr = 100 * mag(yratio - 1)
+let ymag = db(yratio)
+let yphase = 180 / pi * cph(yratio)
+let gain = mag(i(vsp)) / mag(w * cm * v(vinp))
+let cm_in = imag(i(vcp) / (v(vinp) - v(xdut.x_p))) / w * 1e12
 meas ac zx_6mhz_ohm find zx at=6meg
+meas ac zx_30mhz_ohm find zx at=30meg
+meas ac yerr_6mhz_pct find yerr at=6meg
+meas ac ymag_6mhz_db find ymag at=6meg
+meas ac yphase_6mhz_deg find yphase at=6meg
+meas ac gain_1mhz find gain at=1meg
+meas ac cm_pf find cm_in at=100k
+echo "zx_max_ohm = $&zx_max_ohm"
 
-let gain_dev_30mhz_db = 20 * log10(gain_30mhz / gain_1mhz)
-echo "gain_1mhz = $&gain_1mhz"
-echo "gain_dev_30mhz_db = $&gain_dev_30mhz_db"
-echo "zx_30mhz_ohm = $&zx_30mhz_ohm"
+* boost loop: voltage, then current injection
+alter @vdp[acmag] = 0
+alter @vdn[acmag] = 0
+alter @vboost[acmag] = 1
+ac dec 40 10k 3g
+let boost_va = v(boost)
+let boost_vb = v(boost_load)
+wrdata boost_v.txt real(boost_va) imag(boost_va) real(boost_vb) imag(boost_vb)
+alter @vboost[acmag] = 0
+alter @iboost[acmag] = 1
+ac dec 40 10k 3g
+let boost_ia = i(vboost)
+let boost_ib = 1 - boost_ia
+wrdata boost_i.txt real(boost_ia) imag(boost_ia) real(boost_ib) imag(boost_ib)
+alter @iboost[acmag] = 0
+alter @vdp[acmag] = 0.5
+alter @vdn[acmag] = 0.5
 
+* NOISE
 noise v(nout) vdp dec 1 1meg 10meg
 setplot previous
 let in_1mhz_pa = onoise_spectrum[0] * 1e12
 echo "in_1mhz_pa = $&in_1mhz_pa"
 
 * LARGE SIGNAL AT 6 MHZ
-set ipeak = 0
+* compression of the fundamental against the smallest drive
 set ipeak_comp = 0
 set g0 = 0
-foreach amp 0.04 0.06 0.08 0.1 0.12 0.14 0.17 0.2
+foreach amp 0.04 0.1 0.14 0.17 0.2
   alter @vdp[sin] = [ $vcms $amp 6e6 ]
   alter @vdn[sin] = [ $vcms $amp 6e6 0 0 180 ]
   tran 1n 3u 2u
   linearize i(vsp)
-  let w = 2 * pi * 6e6
+  let w6 = 2 * pi * 6e6
   let y = i(vsp) - mean(i(vsp))
-  let a1 = 2 * mean(y * cos(w * time))
-  let b1 = 2 * mean(y * sin(w * time))
-  let hsum = 0
-  foreach k 2 3 4 5
-    let ak = 2 * mean(y * cos($k * w * time))
-    let bk = 2 * mean(y * sin($k * w * time))
-    let hsum = hsum + ak^2 + bk^2
-  end
-  let fund = sqrt(a1^2 + b1^2)
-  let thd = 100 * sqrt(hsum) / fund
-  let fund_ua = fund * 1e6
-  echo "amp $amp fund_ua $&fund_ua thd_pct $&thd"
+  let a1 = 2 * mean(y * cos(w6 * time))
+  let b1 = 2 * mean(y * sin(w6 * time))
+  let fund_ua = sqrt(a1^2 + b1^2) * 1e6
   if $g0 = 0
     let g0v = fund_ua / $amp
     set g0 = "$&g0v"
   end
   let comp = fund_ua / ($amp * $g0)
-  if thd < 1
-    set ipeak = "$&fund_ua"
-  end
   if comp > 0.944
     set ipeak_comp = "$&fund_ua"
   end
   destroy
 end
-echo "ipeak_ua = $ipeak"
 echo "ipeak_comp_ua = $ipeak_comp"
 
 * POWER-DOWN
