@@ -1,9 +1,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test check signoff typical op-listings clean
+.PHONY: all build test check signoff typical op-listings layout layout-png clean
 
 all: build
 
@@ -11,7 +12,20 @@ include mk/seq.mk
 
 STB_COPIES := build/stb/citra_vi_diff_boost.spice build/stb/citra_ota_main_cm.spice build/stb/citra_ota_fb_cm.spice
 
-build: seq $(STB_COPIES)
+build: seq $(STB_COPIES) layout
+
+# The differentiator's layout, drawn by Magic from the kit's device generators
+layout: build/layout/citra_vi_diff.gds
+
+build/layout/citra_vi_diff.gds: layout/citra_vi_diff.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/citra_vi_diff.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	test -s $@
+
+layout-png: doc/citra_vi_diff.png
+
+doc/citra_vi_diff.png: build/layout/citra_vi_diff.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # stb bench copies, each with one loop's net split for a probe: the differentiator's first
 # boost stage from the gates it drives, and each amplifier's CM sense node from its error-pair gate

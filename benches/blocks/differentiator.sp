@@ -3,13 +3,6 @@
 .options klu=0
 .param vcm = {0.25 * vdd}
 
-* The ideal transadmittance uses the cell's C_M at the corner's MIM density. Keep these two
-* in step with the unit MIMs of XCm_p in cells/citra_vi_diff.spice.
-.param cm_units = 18
-.param cm_side = 28.7
-.param cm_ideal = {cm_units * sw_cap_mim_ca * (cm_side + sw_cap_mim_dw * 1e6) * (cm_side + sw_cap_mim_dw * 1e6)}
-Vcm_ideal cm_ideal 0 {cm_ideal * 1e12}
-
 * SUPPLIES AND CONTROLS
 Vdd vdd 0 {vdd}
 Vdd_loop vdd_loop 0 {vdd}
@@ -59,8 +52,6 @@ set wr_vecnames
 op
 let vcmv = v(vocm)
 set vcms = "$&vcmv"
-let cmv = v(cm_ideal) * 1e-12
-set cm_ideal = "$&cmv"
 show m : id vgs vds vth vdsat gm > op.txt
 print v(xdut.x_p) v(xdut.a_p) v(xdut.gn_p) v(xdut.gp_p) v(xdut.q_p) v(xdut.gh_p) v(ibias) v(ioutp) >> op.txt
 let i_vdd_ma = -i(vdd) * 1e3
@@ -70,8 +61,12 @@ echo "out_dc_ua = $&out_dc_ua"
 
 * SMALL SIGNAL
 ac dec 40 10k 300meg
-let cm = $cm_ideal
+* C_M is what the cell presents at 100 kHz, its MIMs and the wiring between their plates, so
+* that it follows the corner and a retune. The bottom plate's 1% to ground counts in it too.
 let w = 2 * pi * frequency
+let cm_in = imag(i(vcp) / (v(vinp) - v(xdut.x_p))) / w * 1e12
+meas ac cm_pf find cm_in at=100k
+let cm = cm_pf * 1e-12
 let zx = mag(v(xdut.x_p) / i(vcp))
 let zx_band = zx * (frequency ge 100k) * (frequency le 6meg)
 let zx_max_ohm = vecmax(zx_band)
@@ -80,14 +75,12 @@ let yerr = 100 * mag(yratio - 1)
 let ymag = db(yratio)
 let yphase = 180 / pi * cph(yratio)
 let gain = mag(i(vsp)) / mag(w * cm * v(vinp))
-let cm_in = imag(i(vcp) / (v(vinp) - v(xdut.x_p))) / w * 1e12
 meas ac zx_6mhz_ohm find zx at=6meg
 meas ac zx_30mhz_ohm find zx at=30meg
 meas ac yerr_6mhz_pct find yerr at=6meg
 meas ac ymag_6mhz_db find ymag at=6meg
 meas ac yphase_6mhz_deg find yphase at=6meg
 meas ac gain_1mhz find gain at=1meg
-meas ac cm_pf find cm_in at=100k
 echo "zx_max_ohm = $&zx_max_ohm"
 
 * boost loop: voltage, then current injection

@@ -1,0 +1,19 @@
+"""Render the cell's GDS to a PNG with the kit's KLayout layer colours."""
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+props = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+if os.path.exists(props):
+    view.load_layer_props(props)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 1000)
