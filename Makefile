@@ -1,9 +1,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test check signoff typical op-listings mismatch crossings clean
+.PHONY: all build test check signoff typical op-listings mismatch crossings layout layout-png clean
 
 all: build
 
@@ -11,13 +12,26 @@ include mk/seq.mk
 
 STB_COPIES := build/stb/citra_vi_diff_boost.spice build/stb/citra_ota_main_cm.spice build/stb/citra_ota_fb_cm.spice
 
-build: seq $(STB_COPIES)
+build: seq $(STB_COPIES) layout
 
-# stb bench copies, each with one loop's net split for a probe: the differentiator's boost
-# output from the mirror gates, and each amplifier's CM sense node from its error-pair gate
+# The differentiator's layout, drawn by Magic from the kit's device generators
+layout: build/layout/citra_vi_diff.gds
+
+build/layout/citra_vi_diff.gds: layout/citra_vi_diff.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/citra_vi_diff.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	test -s $@
+
+layout-png: doc/citra_vi_diff.png
+
+doc/citra_vi_diff.png: build/layout/citra_vi_diff.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+# stb bench copies, each with one loop's net split for a probe: the differentiator's first
+# boost stage from the gates it drives, and each amplifier's CM sense node from its error-pair gate
 build/stb/citra_vi_diff_boost.spice: cells/citra_vi_diff.spice benches/break_loop.py
 	mkdir -p $(@D)
-	$(PYTHON) benches/break_loop.py $< citra_vi_diff gn_p XMn_in_p XMn_oa_p XMn_ob_p XCc_p --name citra_vi_diff_boost > $@.tmp
+	$(PYTHON) benches/break_loop.py $< citra_vi_diff a_p XMpb_p XMpc_p --name citra_vi_diff_boost > $@.tmp
 	mv $@.tmp $@
 
 build/stb/citra_ota_main_cm.spice: cells/citra_ota_main.spice benches/break_loop.py
