@@ -28,10 +28,16 @@ doc/citra_vi_diff.png: build/layout/citra_vi_diff.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # stb bench copies, each with one loop's net split for a probe: the differentiator's first
-# boost stage from the gates it drives, and each amplifier's CM sense node from its error-pair gate
-build/stb/citra_vi_diff_boost.spice: cells/citra_vi_diff.spice benches/break_loop.py
+# boost stage from the gates that it drives, and each amplifier's CM sense node from its
+# error-pair gate
+# The differentiator is drawn, so its copy is split in the netlist extracted from the layout
+build/extracted/citra_vi_diff.spice: build/layout/citra_vi_diff.gds cells/citra_vi_diff.spice signoff/vi_diff.toml
+	signoff extract signoff/vi_diff.toml citra_vi_diff
+	test -s $@
+
+build/stb/citra_vi_diff_boost.spice: build/extracted/citra_vi_diff.spice benches/break_loop.py
 	mkdir -p $(@D)
-	$(PYTHON) benches/break_loop.py $< citra_vi_diff a_p XMpb_p XMpc_p --name citra_vi_diff_boost > $@.tmp
+	$(PYTHON) benches/break_loop.py $< citra_vi_diff a_p --gates --name citra_vi_diff_boost > $@.tmp
 	mv $@.tmp $@
 
 build/stb/citra_ota_main_cm.spice: cells/citra_ota_main.spice benches/break_loop.py

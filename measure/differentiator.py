@@ -1,11 +1,12 @@
 """Gain-boost loop margins of the V-I differentiator's block bench, and its operating point."""
 import re
 
-from measure.loop import encirclements, gain_margin_db, margin, middlebrook
+from measure.loop import gain_margin_db, margin, middlebrook, settles
 from measure.waves import complex_column, figure, read_table, run_dir
 
 PARTS = ("boost_va", "boost_vb", "boost_ia", "boost_ib")
 OFF_AMPS = 1e-9
+KICK_AT = 100e-9
 CELL = "xdut."
 
 
@@ -37,7 +38,9 @@ def main():
     voltage = read_table(folder / "boost_v.txt", ["frequency"] + [f"{k}({n})" for n in PARTS[:2] for k in ("real", "imag")])
     current = read_table(folder / "boost_i.txt", ["frequency"] + [f"{k}({n})" for n in PARTS[2:] for k in ("real", "imag")])
     loop = middlebrook(*(complex_column(voltage, n) for n in PARTS[:2]), *(complex_column(current, n) for n in PARTS[2:]))
-    stable = encirclements(loop) == 0
+    kick = read_table(folder / "kick.txt", ["time", "kick_x", "kick_out"])
+    stable = all(settles(kick["time"], kick[name], KICK_AT, late=0.3e-6) for name in ("kick_x", "kick_out"))
+    figure("boost_settles", 1.0 if stable else 0.0)
     figure("pm_boost_deg", margin(voltage["frequency"], loop, stable))
     figure("gm_boost_db", gain_margin_db(loop))
 

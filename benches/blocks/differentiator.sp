@@ -16,7 +16,9 @@ Vrst cm_rst 0 0
 * the feedback amplifier as a 50 ohm source, noiseless so that only the cell is counted
 Vdp dp 0 DC {vcm} AC 0.5 SIN({vcm} 0 6meg)
 Vdn dn 0 DC {vcm} AC -0.5 SIN({vcm} 0 6meg 0 0 180)
-Rsp dp sp 50 noisy=0
+* 20 mV for 20 ns on one side kicks the closed boost loop
+Vkick dk dp dc 0 pulse(0 0 100n 1n 1n 20n 10)
+Rsp dk sp 50 noisy=0
 Rsn dn sn 50 noisy=0
 Vcp sp vinp 0
 Vcn sn vinn 0
@@ -100,6 +102,14 @@ wrdata boost_i.txt real(boost_ia) imag(boost_ia) real(boost_ib) imag(boost_ib)
 alter @iboost[acmag] = 0
 alter @vdp[acmag] = 0.5
 alter @vdn[acmag] = 0.5
+
+* CLOSED-LOOP KICK
+alter @vkick[pulse] = [ 0 20m 100n 1n 1n 20n 10 ]
+tran 0.2n 1.2u 0 0.2n
+let kick_x = v(xdut.x_p)
+let kick_out = i(vsp)
+wrdata kick.txt kick_x kick_out
+alter @vkick[pulse] = [ 0 0 100n 1n 1n 20n 10 ]
 
 * NOISE
 noise v(nout) vdp dec 1 1meg 10meg
