@@ -1,12 +1,16 @@
 .subckt citra_biquad_network vss inp inn sump sumn outp outn
 
-* INPUT ELEMENT, RX || CX
+* INPUT ELEMENT, RX || (CX + RCX)
+* Rcx ends the capacitive divider Cx / C2 above about 30 MHz, so B falls there and the loop
+* through the differentiator loses gain where the amplifiers have run out of phase.
 XRxp inp sump vss sky130_fd_pr__res_high_po w=2.85 l=4.88 ; 700 ohm, noise sets it low
 XRxn inn sumn vss sky130_fd_pr__res_high_po w=2.85 l=4.88
-XCxp inp sump sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6 ; 100 pF, upper real zero of B
-XCxn inn sumn sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
-Cxp_bottom sump vss 1.5p
-Cxn_bottom sumn vss 1.5p
+XCxp inp cxp sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6 ; 100 pF, upper real zero of B
+XCxn inn cxn sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
+XRcxp cxp sump vss sky130_fd_pr__res_high_po w=14.6 l=1.00 ; 50 ohm
+XRcxn cxn sumn vss sky130_fd_pr__res_high_po w=14.6 l=1.00
+Cxp_bottom cxp vss 1.5p
+Cxn_bottom cxn vss 1.5p
 
 * T NETWORK
 * C1 sits between the two midpoints, so each side sees twice its value in differential mode

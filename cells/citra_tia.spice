@@ -32,7 +32,9 @@ Xnetwork vdd vss inp inn outp outn clamp citra_tia_network
 * The biquad takes the output opposite to each input, as CF does, so the differentiator's
 * current adds to the CF current at each virtual ground.
 Xbiquad vdd vss outn outp biquad_p biquad_n vocm ib_fb bias_en cm_rst citra_biquad
-Xdiff vdd vss biquad_p biquad_n inp inn ib_diff bias_en cm_rst citra_vi_diff
+XRiso_p biquad_p dinp vss sky130_fd_pr__res_high_po w=14.6 l=3.23
+XRiso_n biquad_n dinn vss sky130_fd_pr__res_high_po w=14.6 l=3.23
+Xdiff vdd vss dinp dinn inp inn ib_diff bias_en cm_rst citra_vi_diff
 Cbiquad_p_wire biquad_p vss 100f
 Cbiquad_n_wire biquad_n vss 100f
 .ends citra_tia

@@ -1,11 +1,15 @@
 """Tune the feedback network on the transistor ac bench at the five corners.
 
-Each trial writes the network into a scratch copy of the project and runs the ac bench there at
-every corner. The score is the worst margin over the corners of rejection at 6 MHz against
-22 dB and of the 6 to 30 MHz stopband against 20 dB, less penalties for f3 off the geometric
-centre of the window, typical f3 away from its target, and passband peaking. The search is
-Nelder-Mead on the logarithms of the values. Stability is not judged here: run the stb bench
-at every corner on the result. Run: python3 design/tune_network.py --keys CF,Cx,Rt,C1,C2
+Each trial writes the network into a scratch copy of the project and runs there, at every
+corner on the schematics, the ac bench and a quicker loop deck (design/tune_loops.sp: the main,
+biquad and outer loops of the stb bench, without its kick and its boost and common-mode loops). The score is the worst margin over the corners
+of rejection at 6 MHz against 22 dB, of the 6 to 30 MHz stopband against 20 dB, and of the loops'
+phase margins against 50 degrees and gain margins against 7 dB (a dB of each counts as 4
+degrees, and a dB of stopband half a dB), less penalties for f3 off the geometric centre of the
+window, typical f3 away from its target, and passband peaking. The search is Nelder-Mead on the
+logarithms of the values. Closed-loop stability is not decided here: run the stb bench at every
+corner on the result.
+Run: python3 design/tune_network.py --keys CF,Cx,Rt,C1,C2
 """
 import argparse
 import math
@@ -19,10 +23,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from design import network  # noqa: E402
-from measure.waves import complex_column, read_table  # noqa: E402
+from measure.loop import gain_margin_db, margin, middlebrook  # noqa: E402
+from measure.waves import complex_column, figure, read_table, run_dir  # noqa: E402
 
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
-COPIED = ("cells", "benches", "measure", "signoff", "build/stb", "build/seq")
+COPIED = ("cells", "benches", "design", "measure", "signoff", "build/stb", "build/seq", "build/extracted", "build/layout")
 WINDOW = (1.6, 2.6)
 
 
@@ -37,18 +42,32 @@ def scratch_copy(root, folder):
     return folder
 
 
-def run_ac(folder):
-    command = ["signoff", "sim", "signoff/citra.toml", "ac", "--corner", ",".join(CORNERS), "-j", str(len(CORNERS))]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+def start(folder, bench):
+    command = ["signoff", "sim", "design/tuning.toml", bench, "--schematic", "--corner", ",".join(CORNERS),
+               "-j", str(len(CORNERS)), "--out", f"build/signoff/tune.{bench}"]
+    return subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def collect(process, bench):
+    out, err = process.communicate()
     figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"ac (\w+): (.*)$", line)
+    for line in out.splitlines():
+        match = re.match(rf"{bench} (\w+): (.*)$", line)
         if match and match.group(1) in CORNERS:
             figures[match.group(1)] = {k: float(v) for k, v in re.findall(r"(\w+)=([-0-9.e+]+)", match.group(2))}
     if set(figures) != set(CORNERS):
-        raise RuntimeError("the ac bench did not run at every corner:\n" + result.stdout + result.stderr)
+        raise RuntimeError(f"the {bench} bench did not run at every corner:\n" + out + err)
+    return figures
+
+
+def run_benches(folder):
+    processes = {bench: start(folder, bench) for bench in ("ac", "tune_loops")}
+    figures = collect(processes["ac"], "ac")
+    loops = collect(processes["tune_loops"], "tune_loops")
     for corner in CORNERS:
-        table = read_table(folder / f"build/signoff/citra.sim.ac/spec/ac/{corner}/ac.txt",
+        figures[corner].update(loops[corner])
+    for corner in CORNERS:
+        table = read_table(folder / f"build/signoff/tune.ac/spec/ac/{corner}/ac.txt",
                            ["frequency", "real(zt)", "imag(zt)", "real(zin)", "imag(zin)"])
         freq, zt = table["frequency"], np.abs(complex_column(table, "zt"))
         reference = np.interp(math.log(1e5), np.log(freq), zt)
@@ -56,8 +75,30 @@ def run_ac(folder):
     return figures
 
 
+BREAKS = ("main", "own", "outer")
+LOOPS = tuple(f"pm_{name}_deg" for name in BREAKS)
+
+
+def post():
+    """Margins of the loop deck's three loops, printed as figures."""
+    parts = ("va", "vb", "ia", "ib")
+    names = [f"{b}_{p}" for b in BREAKS for p in parts]
+    table = read_table(run_dir() / "tune_loops.txt", ["frequency"] + [f"{k}({n})" for n in names for k in ("real", "imag")])
+    worst_gain = 99.0
+    for name in BREAKS:
+        loop = middlebrook(*(complex_column(table, f"{name}_{p}") for p in parts))
+        figure(f"pm_{name}_deg", margin(table["frequency"], loop, True))
+        worst_gain = min(worst_gain, gain_margin_db(loop))
+    figure("gain_margin_db", worst_gain)
+
+
+def worst_margin(f):
+    loops = min(f[name] for name in LOOPS)
+    return min(f["rejection_db"] - 22, (f["stopband_db"] - 20) / 2, (loops - 50) / 4, f["gain_margin_db"] - 7)
+
+
 def score(figures, f3_typical):
-    worst = min(min(f["rejection_db"] - 22, f["stopband_db"] - 20) for f in figures.values())
+    worst = min(worst_margin(f) for f in figures.values())
     centre = math.log(figures["slow_hot"]["bw_mhz"] * figures["fast_cold"]["bw_mhz"] / (WINDOW[0] * WINDOW[1]))
     typical = math.log(figures["typical"]["bw_mhz"] / f3_typical)
     peaking = sum(max(0.0, f["peak_db"] - 0.5) for f in figures.values())
@@ -104,7 +145,11 @@ def main():
     parser.add_argument("--f3", type=float, default=2.05, help="typical f3 target in MHz")
     parser.add_argument("--scratch", default="/tmp/citra_tune")
     parser.add_argument("--write", action="store_true", help="write the best network into the cells")
+    parser.add_argument("--post", action="store_true", help="print the loop deck's margins, in a run folder")
     arguments = parser.parse_args()
+    if arguments.post:
+        post()
+        return
 
     root = Path(__file__).resolve().parent.parent
     folder = scratch_copy(root, Path(arguments.scratch))
@@ -115,9 +160,10 @@ def main():
         values = dict(start)
         values.update({k: math.exp(v) for k, v in zip(keys, logs)})
         network.write(values, folder)
-        figures = run_ac(folder)
+        figures = run_benches(folder)
         result = score(figures, arguments.f3)
-        summary = " ".join(f"{c[:6]} {f['bw_mhz']:.2f}/{f['rejection_db']:.1f}/{f['stopband_db']:.1f}" for c, f in figures.items())
+        summary = " ".join(f"{c[:6]} {f['bw_mhz']:.2f}/{f['rejection_db']:.1f}/{f['stopband_db']:.1f}"
+                           f"/{min(f[n] for n in LOOPS):.0f}/{f['gain_margin_db']:.1f}" for c, f in figures.items())
         print(f"{result:7.2f}  {summary}  " + " ".join(f"{k}={math.exp(v):.3g}" for k, v in zip(keys, logs)), flush=True)
         return result
 
