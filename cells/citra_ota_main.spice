@@ -11,25 +11,27 @@ XMb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=20 ad=15.95 as=17
 XMb_off ibias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-* W = 4 mm a side holds 0.11 mA/mm, near weak inversion, for the tail headroom at vocm = 0.25 vdd
 * The wells sit on the tail, which saves about 30 mV of source-gate voltage.
+* L = 0.35 um lowers the source-gate voltage by about 35 mV against 0.5 um, and with 2.7 mm a
+* side the gate and drain capacitance no longer sets the loop's phase above 100 MHz. With the
+* first cut's 4 mm pair at L = 0.5 um the gain margin at fast_cold was 7.2 dB.
 XMtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=990 l=0.5 nf=200 m=2 ad=143.5 as=145 pd=1048 ps=1058 ; 0.90 mA
-XMin_p cp inp tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=200 m=4 ad=145 as=146.4 pd=1058 ps=1069 ; 4 mm a side, 0.45 mA, L = 0.5 um: en 2.2 nV/rtHz with flicker
-XMin_n cn inn tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=200 m=4 ad=145 as=146.4 pd=1058 ps=1069
+XMin_p cp inp tail tail sky130_fd_pr__pfet_01v8 w=900 l=0.35 nf=180 m=3 ad=130.5 as=131.9 pd=952.2 ps=962.8 ; 2.7 mm a side, en 2.4 nV/rtHz with flicker
+XMin_n cn inn tail tail sky130_fd_pr__pfet_01v8 w=900 l=0.35 nf=180 m=3 ad=130.5 as=131.9 pd=952.2 ps=962.8
 
 * CASCODES
 * Gates on vss place the pair drains one source-gate voltage above vss, which tracks the
-* pair over temperature and lifts the first-stage gain past 60 dB into the resistive load.
-XMcas_p x1p vss cp vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=200 ad=145 as=146.4 pd=1058 ps=1069 ; 1 mm, lifts the pair output resistance for 64 dB
-XMcas_n x1n vss cn vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=200 ad=145 as=146.4 pd=1058 ps=1069
+* pair over temperature and lifts the first-stage gain past 60 dB.
+XMcas_p x1p vss cp vdd sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 ; 300/0.3 um, L = 0.3 um for 62 dB at the hot corners
+XMcas_n x1n vss cn vdd sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
 
 * FIRST-STAGE LOADS
-* The whole load is under common-mode control. The source resistors drop about 0.2 V and
+* The whole load is under common-mode control. The source resistors drop about 0.22 V and
 * divide the load flicker current by 1 + gm Rs, so the pair dominates the input noise.
-XMld_p x1p gcm slp vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 ; 160/2 um, L = 2 um and 0.2 V of degeneration for low flicker
-XRld_p slp vss vss sky130_fd_pr__res_high_po w=2.85 l=2.69 ; 450 ohm degeneration
-XMld_n x1n gcm sln vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-XRld_n sln vss vss sky130_fd_pr__res_high_po w=2.85 l=2.69
+XMld_p x1p gcm slp vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 ; 120/1 um, 40% of the gate area of 160/2 um, for a fast gcm node
+XRld_p slp vss vss sky130_fd_pr__res_high_po w=2.85 l=3.3 ; 520 ohm degeneration
+XMld_n x1n gcm sln vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+XRld_n sln vss vss sky130_fd_pr__res_high_po w=2.85 l=3.3
 * 20 uA into x1 removes the DC solution with the pair cut off and the outputs at vdd
 XMbl_p x1p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16 ; 20 uA bleed
 XMbl_n x1n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
@@ -37,19 +39,54 @@ XMx1p_off x1p en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMx1n_off x1n en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT STAGE
-XMo_p outp x1p vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; 200/0.18 um, 0.6 mA, short L for its output pole
-XMo_n outn x1n vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-XMsrc_p outp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=120 m=2 ad=95.7 as=97.29 pd=694.8 ps=706.4 ; 1.32 mm, 0.6 mA into each output
-XMsrc_n outn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=660 l=0.5 nf=120 m=2 ad=95.7 as=97.29 pd=694.8 ps=706.4
+* Class AB: x1 drives the NMOS directly and the PMOS through Cab, so both devices give gm for
+* the same 1.2 mA, 36 mS a side at typical. A feed-forward pair in place of the PMOS drive, as
+* in section 4.3 of "Design of a 20 MHz Transimpedance Low-Pass Filter with an Adapted 3rd Order
+* Inverse Chebyshev Response", gave more gain margin but 27 mS at 4.0 mA and 35% more output
+* impedance, so it was not kept.
+XMo_p outp x1p vss vss sky130_fd_pr__nfet_01v8 w=450 l=0.18 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7 ; 450/0.18 um, short L for its output pole
+XMo_n outn x1n vss vss sky130_fd_pr__nfet_01v8 w=450 l=0.18 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7
+XMsrc_p outp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=450 l=0.18 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7 ; 450/0.18 um, 18:1 of its diode, small gate for Cab to drive
+XMsrc_n outn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=450 l=0.18 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7
+
+* CLASS AB BIAS
+* The PMOS diode has the output devices' length and finger width, so it needs its own
+* 50 uA, turned round through an NMOS mirror.
+XMab_s nab ibias vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=0.5 nf=20 ad=15.95 as=17.55 pd=115.8 ps=127.4 ; 50 uA
+XMab_nd nab nab vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMab_ns gab nab vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMab_pd gab gab vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.18 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 ; diode of the output PMOS
+XMab_off gab bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnab_off nab en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CLASS AB COUPLING
+* gp follows x1 through Cab above about 100 kHz and rests at the diode voltage below it
+XCab_p gpp x1p sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; 7.2 pF, 0.89 of x1 reaches the PMOS gate
+XCab_n gpn x1n sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+Cab_bot_p x1p vss 0.11p
+Cab_bot_n x1n vss 0.11p
+XRab_p gab gpp vss sky130_fd_pr__res_high_po w=0.35 l=215 ; 200 kohm to the diode voltage
+XRab_n gab gpn vss sky130_fd_pr__res_high_po w=0.35 l=215
+* cm_rst shorts Rab so the gates settle within the reset phase. The gates start above vdd,
+* kicked up by x1 through Cab as the bias comes up, so the switch is a transmission gate.
+XMab_rst_p gpp cm_rst gab vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMab_rst_n gpn cm_rst gab vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMab_rstb_p gpp rst_b gab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMab_rstb_n gpn rst_b gab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgp_off_p gpp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgp_off_n gpn bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
-* 28.8 pF Miller capacitors, Rz moves the zero into the left half plane
-XRz_p x1p zp vss sky130_fd_pr__res_high_po w=2.85 l=1.99 ; 370 ohm, nulling zero near 28 MHz
-XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=120.0 l=120.0 ; 28.8 pF Miller capacitor
-Cbp_p zp vss 0.43p
-XRz_n x1n zn vss sky130_fd_pr__res_high_po w=2.85 l=1.99
-XCc_n outn zn sky130_fd_pr__cap_mim_m3_1 w=120.0 l=120.0
-Cbp_n zn vss 0.43p
+* 5.9 pF Miller capacitors for 150 MHz at typical. Rz is a few times 1/gm of the output
+* stage, so its zero sits near the output pole and the loop gain does not flatten above it.
+* Rz = 0 left 38 deg and 5.7 dB at fast_cold. The first cut's 370 ohm flattened the loop gain
+* until it crossed unity again near 530 MHz.
+XRz_p x1p zp vss sky130_fd_pr__res_high_po w=5.73 l=0.32 ; 91 ohm
+XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=54.5 l=54.5 ; 5.9 pF Miller capacitor
+Cbp_p zp vss 0.09p
+XRz_n x1n zn vss sky130_fd_pr__res_high_po w=5.73 l=0.32
+XCc_n outn zn sky130_fd_pr__cap_mim_m3_1 w=54.5 l=54.5
+Cbp_n zn vss 0.09p
 
 * COMMON-MODE SENSE
 * 20 kohm a side, bypassed so the error-pair gates add no pole near the CM crossover
@@ -60,14 +97,25 @@ XCs_n outn sense sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Cs_bot sense vss 0.03p
 
 * COMMON-MODE ERROR AMPLIFIER
-XMe_tail etail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=247.5 l=0.5 nf=45 ad=36.68 as=36.68 pd=266.3 ps=266.3 ; 112 uA error-pair tail
-XMe_s gcm sense etail etail sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 ; 400 um error pair, low offset against vocm
-XMe_r edump vocm etail etail sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
-* diodes at 1:8 of the loads, degenerated by 8 times Rs so the mirror holds its ratio
-XMe_d gcm gcm sgcm vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 1:8 of the loads
-XMe_dd edump edump sedump vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XRe_d sgcm vss vss sky130_fd_pr__res_high_po w=1 l=9.91 ; 8 times the load degeneration
-XRe_dd sedump vss vss sky130_fd_pr__res_high_po w=1 l=9.91
+* The tail is split and Re_deg joins the two sources, as in the feedback amplifier, which
+* cuts the error-pair gm by about five. With the smaller Cc the CM loop otherwise crosses
+* near 50 MHz, above the pole at gcm.
+XMe_tail_s etail_s ibias vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.5 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7 ; 115 uA a side
+XMe_tail_r etail_r ibias vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.5 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
+XRe_deg etail_s etail_r vss sky130_fd_pr__res_high_po w=1 l=11.14 ; 4 kohm
+XMe_s gcm sense etail_s etail_s sky130_fd_pr__pfet_01v8 w=600 l=0.35 nf=120 ad=87.0 as=88.45 pd=634.8 ps=645.4 ; L = 0.35 um keeps the error tails 50 mV out of triode at slow_cold
+XMe_r edump vocm etail_r etail_r sky130_fd_pr__pfet_01v8 w=600 l=0.35 nf=120 ad=87.0 as=88.45 pd=634.8 ps=645.4
+* diodes at 1:4 of the loads, each degenerated by four copies of Rld so the ratio holds at every corner
+XMe_d gcm gcm sgcm vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; 1:4 of the loads, a low-impedance gcm node
+XMe_dd edump edump sedump vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XRe_d1 sgcm sgcm1 vss sky130_fd_pr__res_high_po w=2.85 l=3.3
+XRe_d2 sgcm1 sgcm2 vss sky130_fd_pr__res_high_po w=2.85 l=3.3
+XRe_d3 sgcm2 sgcm3 vss sky130_fd_pr__res_high_po w=2.85 l=3.3
+XRe_d4 sgcm3 vss vss sky130_fd_pr__res_high_po w=2.85 l=3.3
+XRe_dd1 sedump sedump1 vss sky130_fd_pr__res_high_po w=2.85 l=3.3
+XRe_dd2 sedump1 sedump2 vss sky130_fd_pr__res_high_po w=2.85 l=3.3
+XRe_dd3 sedump2 sedump3 vss sky130_fd_pr__res_high_po w=2.85 l=3.3
+XRe_dd4 sedump3 vss vss sky130_fd_pr__res_high_po w=2.85 l=3.3
 XMgcm_off gcm en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-MODE RESET
