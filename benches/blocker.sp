@@ -6,31 +6,30 @@ CITRA tone with and without a 6 MHz blocker
 Vdd vdd 0 {vdd}
 Vnext next 0 0.7
 
-* TONE ALONE
-Xref_tone iref_tone bench_reference
-Xtone vdd 0 inp_tone inn_tone outp_tone outn_tone iref_tone vdd 0 0 citra_tia
-Itone inn_tone inp_tone sin(0 10u 500k)
-Rsource_tone inp_tone inn_tone 1Meg
-Xloadp_tone outp_tone next bench_load
-Xloadn_tone outn_tone next bench_load
-
 * TONE AND BLOCKER
-Xref_both iref_both bench_reference
-Xboth vdd 0 inp_both inn_both outp_both outn_both iref_both vdd 0 0 citra_tia
-Itone_both inn_both inp_both sin(0 10u 500k)
-Iblocker inn_both inp_both sin(0 300u 6Meg)
-Rsource_both inp_both inn_both 1Meg
-Xloadp_both outp_both next bench_load
-Xloadn_both outn_both next bench_load
+* The tone alone is the same copy's small-signal response at 500 kHz, from ac, so the
+* transient carries one copy of the filter instead of two.
+Xref iref bench_reference
+Xtia vdd 0 inp inn outp outn iref vdd 0 0 citra_tia
+Itone inn inp sin(0 10u 500k) ac 10u
+Iblocker inn inp sin(0 300u 6Meg)
+Rsource inp inn 1Meg
+Xloadp outp next bench_load
+Xloadn outn next bench_load
 
 .control
-save v(outp_tone) v(outn_tone) v(outp_both) v(outn_both)
-tran 2n 8u 0 2n
-linearize
-let tone = v(outp_tone) - v(outn_tone)
-let both = v(outp_both) - v(outn_both)
+save v(outp) v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata blocker.txt tone both
+
+ac lin 2 500k 1Meg
+let alone = mag(v(outp) - v(outn))
+wrdata blocker_ac.txt alone
+
+* the record from 1.5 us holds two tone periods and 24 blocker periods
+tran 2n 5.5u 0 2n
+linearize
+let both = v(outp) - v(outn)
+wrdata blocker.txt both
 .endc
 .end

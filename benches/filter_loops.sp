@@ -37,8 +37,7 @@ Vouter_p outer_p biquad_p dc 0 ac 0
 Vouter_n outer_n biquad_n dc 0 ac 0
 Iouter_p 0 outer_p dc 0 ac 0
 Iouter_n 0 outer_n dc 0 ac 0
-XRiso_p outer_p dinp 0 sky130_fd_pr__res_high_po w=14.6 l=3.23
-XRiso_n outer_n dinn 0 sky130_fd_pr__res_high_po w=14.6 l=3.23
+Xiso 0 outer_p outer_n dinp dinn citra_isolation
 Xdiff vdd 0 dinp dinn inp inn ib_diff vdd 0 boost boost_load citra_vi_diff_boost
 Vboost boost_load boost dc 0 ac 0
 Iboost 0 boost_load dc 0 ac 0

@@ -3,30 +3,30 @@
 * INPUT ELEMENT, RX || (CX + RCX)
 * Rcx ends the capacitive divider Cx / C2 above about 30 MHz, so B falls there and the loop
 * through the differentiator loses gain where the amplifiers have run out of phase.
-XRxp inp sump vss sky130_fd_pr__res_high_po w=2.85 l=4.88 ; 700 ohm, noise sets it low
+XRxp inp sump vss sky130_fd_pr__res_high_po w=2.85 l=4.88 ; 701 ohm, noise sets it low
 XRxn inn sumn vss sky130_fd_pr__res_high_po w=2.85 l=4.88
-XCxp inp cxp sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6 ; 100 pF, upper real zero of B
-XCxn inn cxn sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
-XRcxp cxp sump vss sky130_fd_pr__res_high_po w=14.6 l=1.00 ; 50 ohm
-XRcxn cxn sumn vss sky130_fd_pr__res_high_po w=14.6 l=1.00
-Cxp_bottom cxp vss 1.5p
-Cxn_bottom cxn vss 1.5p
+XCxp inp cxp sky130_fd_pr__cap_mim_m3_1 w=218.1 l=218.1 ; 95.1 pF, upper real zero of B
+XCxn inn cxn sky130_fd_pr__cap_mim_m3_1 w=218.1 l=218.1
+XRcxp cxp sump vss sky130_fd_pr__res_high_po w=14.6 l=1.18 ; 54 ohm
+XRcxn cxn sumn vss sky130_fd_pr__res_high_po w=14.6 l=1.18
+Cxp_bottom cxp vss 1.43p
+Cxn_bottom cxn vss 1.43p
 
 * T NETWORK
 * C1 sits between the two midpoints, so each side sees twice its value in differential mode
 * at a quarter of the area of two grounded capacitors.
-XRt1p outp midp vss sky130_fd_pr__res_high_po w=2.85 l=1.82 ; 350 ohm, B(0) = 2 R / Rx = 1.0
-XRt2p midp sump vss sky130_fd_pr__res_high_po w=2.85 l=1.82
-XRt1n outn midn vss sky130_fd_pr__res_high_po w=2.85 l=1.82
-XRt2n midn sumn vss sky130_fd_pr__res_high_po w=2.85 l=1.82
-XC1 midp midn sky130_fd_pr__cap_mim_m3_1 w=418.3 l=418.3 ; 350 pF, 700 pF per side, sets the T network's zero
-C1_bottom midn vss 5.2p
+XRt1p outp midp vss sky130_fd_pr__res_high_po w=2.85 l=1.75 ; 342 ohm, B(0) = 2 R / Rx = 1.0
+XRt2p midp sump vss sky130_fd_pr__res_high_po w=2.85 l=1.75
+XRt1n outn midn vss sky130_fd_pr__res_high_po w=2.85 l=1.75
+XRt2n midn sumn vss sky130_fd_pr__res_high_po w=2.85 l=1.75
+XC1 midp midn sky130_fd_pr__cap_mim_m3_1 w=434.7 l=434.7 ; 378 pF, 700 pF per side, sets the T network's zero
+C1_bottom midn vss 5.67p
 
 * FEEDBACK CAPACITOR C2
-XC2p sump outp sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 ; 10 pF sets w0 with the T network
-XC2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-C2p_bottom outp vss 0.15p
-C2n_bottom outn vss 0.15p
+XC2p sump outp sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5 ; 10.8 pF sets w0 with the T network
+XC2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=73.5 l=73.5
+C2p_bottom outp vss 0.16p
+C2n_bottom outn vss 0.16p
 
 Csump_wire sump vss 50f
 Csumn_wire sumn vss 50f

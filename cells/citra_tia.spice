@@ -4,10 +4,10 @@
 * Each output feeds back to the opposite input; the MIM bottom plate is on the output side.
 XRFp outn inp vss sky130_fd_pr__res_high_po w=2.85 l=3.13 ; 500 ohm, 60 dBohm differential
 XRFn outp inn vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XCFp inp outn sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2 ; 200 pF, first-order pole and most of the feedback above the band
-XCFn inn outp sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
-CFp_bottom outn vss 3.0p
-CFn_bottom outp vss 3.0p
+XCFp inp outn sky130_fd_pr__cap_mim_m3_1 w=321.7 l=321.7 ; 207 pF, first-order pole and most of the feedback above the band
+XCFn inn outp sky130_fd_pr__cap_mim_m3_1 w=321.7 l=321.7
+CFp_bottom outn vss 3.10p
+CFn_bottom outp vss 3.10p
 
 * OUTPUT CLAMP
 XMclamp_n outp clamp outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 150 ohm across the outputs
@@ -23,6 +23,14 @@ Coutn_wire outn vss 150f
 
 .ends citra_tia_network
 
+.subckt citra_isolation vss ap an bp bn
+* The boost loop of the differentiator leans on the impedance that drives C_M. Straight from
+* the biquad's class AB outputs the filter rang near 59 MHz; 50 ohm was too little, and 200 ohm
+* cost the boost loop its margin at slow_cold.
+XRiso_p ap bp vss sky130_fd_pr__res_high_po w=14.6 l=3.59 ; 108 ohm
+XRiso_n an bn vss sky130_fd_pr__res_high_po w=14.6 l=3.59
+.ends citra_isolation
+
 .subckt citra_tia vdd vss inp inn outp outn iref bias_en cm_rst clamp
 Xbias vdd vss iref bias_en vocm ib_main ib_fb ib_diff citra_bias
 Xmain vdd vss inp inn outp outn vocm ib_main bias_en cm_rst citra_ota_main
@@ -32,8 +40,7 @@ Xnetwork vdd vss inp inn outp outn clamp citra_tia_network
 * The biquad takes the output opposite to each input, as CF does, so the differentiator's
 * current adds to the CF current at each virtual ground.
 Xbiquad vdd vss outn outp biquad_p biquad_n vocm ib_fb bias_en cm_rst citra_biquad
-XRiso_p biquad_p dinp vss sky130_fd_pr__res_high_po w=14.6 l=3.23
-XRiso_n biquad_n dinn vss sky130_fd_pr__res_high_po w=14.6 l=3.23
+Xiso vss biquad_p biquad_n dinp dinn citra_isolation
 Xdiff vdd vss dinp dinn inp inn ib_diff bias_en cm_rst citra_vi_diff
 Cbiquad_p_wire biquad_p vss 100f
 Cbiquad_n_wire biquad_n vss 100f

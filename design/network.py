@@ -20,7 +20,8 @@ ELEMENTS = {
     "C1": ("cells/citra_biquad.spice", "mim", ["XC1"], ["C1_bottom"]),
     "C2": ("cells/citra_biquad.spice", "mim", ["XC2p", "XC2n"], ["C2p_bottom", "C2n_bottom"]),
     "Rcx": ("cells/citra_biquad.spice", "res", ["XRcxp", "XRcxn"], []),
-    "Riso": (("cells/citra_tia.spice", "benches/filter_loops.sp"), "res", ["XRiso_p", "XRiso_n"], []),
+    "Ccfb": ("cells/citra_ota_fb.spice", "mim", ["XCc_p", "XCc_n"], ["Cbp_p", "Cbp_n"]),
+    "Riso": ("cells/citra_tia.spice", "res", ["XRiso_p", "XRiso_n"], []),
 }
 
 

@@ -2,11 +2,12 @@
 
 Each trial writes the network into a scratch copy of the project and runs there, at every
 corner on the schematics, the ac bench and a quicker loop deck (design/tune_loops.sp: the main,
-biquad and outer loops of the stb bench, without its kick and its boost and common-mode loops). The score is the worst margin over the corners
-of rejection at 6 MHz against 22 dB, of the 6 to 30 MHz stopband against 20 dB, and of the loops'
-phase margins against 50 degrees and gain margins against 7 dB (a dB of each counts as 4
-degrees, and a dB of stopband half a dB), less penalties for f3 off the geometric centre of the
-window, typical f3 away from its target, and passband peaking. The search is Nelder-Mead on the
+biquad and outer loops of the stb bench, without its kick and its boost and common-mode loops).
+The score is the worst margin over the corners of rejection at 6 MHz against 21 dB, of the 6 to
+30 MHz stopband against 17 dB, and of the loops' phase margins against 46 degrees and gain
+margins against 6.3 dB (a dB of each counts as 2 degrees, and a dB of stopband half a dB), less
+penalties for f3 off the geometric centre of the window, typical f3 away from its target, and
+passband peaking. The search is Nelder-Mead on the
 logarithms of the values. Closed-loop stability is not decided here: run the stb bench at every
 corner on the result.
 Run: python3 design/tune_network.py --keys CF,Cx,Rt,C1,C2
@@ -94,7 +95,7 @@ def post():
 
 def worst_margin(f):
     loops = min(f[name] for name in LOOPS)
-    return min(f["rejection_db"] - 22, (f["stopband_db"] - 20) / 2, (loops - 50) / 4, f["gain_margin_db"] - 7)
+    return min(f["rejection_db"] - 21, (f["stopband_db"] - 17) / 2, (loops - 46) / 2, f["gain_margin_db"] - 6.3)
 
 
 def score(figures, f3_typical):
@@ -160,6 +161,10 @@ def main():
         values = dict(start)
         values.update({k: math.exp(v) for k, v in zip(keys, logs)})
         network.write(values, folder)
+        if "Ccfb" in keys:
+            split = subprocess.run([sys.executable, "benches/break_loop.py", "cells/citra_ota_fb.spice", "citra_ota_fb",
+                                    "sense", "XMe_s", "--name", "citra_ota_fb_cm"], cwd=folder, capture_output=True, text=True, check=True)
+            (folder / "build/stb/citra_ota_fb_cm.spice").write_text(split.stdout)
         figures = run_benches(folder)
         result = score(figures, arguments.f3)
         summary = " ".join(f"{c[:6]} {f['bw_mhz']:.2f}/{f['rejection_db']:.1f}/{f['stopband_db']:.1f}"

@@ -6,8 +6,9 @@ RAMP_END = 1.1e-6
 CHECK_AFTER = 2e-6
 SETTLED_WINDOW = 1e-6
 # The bias lines and the amplifiers' tails mirror their lines directly. The differentiator's boost
-# device and NMOS mirror input are set by its gain-boost loop, which must come up by itself.
-BRANCHES = ("main", "feedback", "differentiator", "main_tail", "feedback_tail", "boost", "mirror_input")
+# branches (the current in Ra beside the boost device, and in Rq at the fast path's output) are
+# set by its gain-boost loop, which must come up by itself.
+BRANCHES = ("main", "feedback", "differentiator", "main_tail", "feedback_tail", "boost", "boost_fast")
 
 
 def error_pct(time, current, check, settled_from):

@@ -46,16 +46,17 @@ Ibn 0 on dc 0 ac {-dmi/2}
 
 * DRIVE AND LOADS
 * The biquad's input is a main amplifier closed in its own RF || CF, so the source impedance
-* is the filter's. The differentiator's outputs go to vocm through 25 ohm, about the main
-* amplifier's virtual ground near 6 MHz, which leaves the outer loop open and only the
-* biquad's own loop closed.
+* is the filter's. The differentiator hangs on the outputs through the isolation resistors.
+* Its outputs go to vocm through 25 ohm, about the main amplifier's virtual ground near 6 MHz,
+* which leaves the outer loop open and only the biquad's own loop closed.
 Xmain vddb 0 minp minn moutp moutn vocm_main ib_main bias_en cm_rst citra_ota_main
 Xtia vddb 0 minp minn moutp moutn clamp citra_tia_network
 Rsource minp minn 1Meg
 Xloadp moutp next bench_load
 Xloadn moutn next bench_load
 Xnetwork 0 moutn moutp sump sumn on op citra_biquad_network
-Xdiff vddb 0 on op dp dn ib_diff bias_en cm_rst citra_vi_diff
+Xiso 0 on op ion iop citra_isolation
+Xdiff vddb 0 ion iop dp dn ib_diff bias_en cm_rst citra_vi_diff
 Rdp dp vcm_ref 25
 Rdn dn vcm_ref 25
 Cbiquad_p_wire on 0 100f
@@ -85,7 +86,8 @@ Rsourceb bminp bminn 1Meg
 Xloadbp bmoutp next_on bench_load
 Xloadbn bmoutn next_on bench_load
 Xnetworkb 0 bmoutn bmoutp bsump bsumn bon bop citra_biquad_network
-Xdiffb vddo 0 bon bop bdp bdn ibdiffb vddo 0 citra_vi_diff
+Xisob 0 bon bop bion biop citra_isolation
+Xdiffb vddo 0 bion biop bdp bdn ibdiffb vddo 0 citra_vi_diff
 Idiffb ibdiffb 0 50u
 Rbdp bdp vcm_ref 25
 Rbdn bdn vcm_ref 25
@@ -107,7 +109,8 @@ Rsourcec cminp cminn 1Meg
 Xloadcp cmoutp next_on bench_load
 Xloadcn cmoutn next_on bench_load
 Xnetworkc 0 cmoutn cmoutp csump csumn can cap citra_biquad_network
-Xdiffc vddb 0 can cap cdp cdn ibdiffc vddb 0 citra_vi_diff
+Xisoc 0 can cap cion ciop citra_isolation
+Xdiffc vddb 0 cion ciop cdp cdn ibdiffc vddb 0 citra_vi_diff
 Idiffc ibdiffc 0 {50u*on}
 Rcdp cdp vcm_ref 25
 Rcdn cdn vcm_ref 25

@@ -28,7 +28,8 @@ Xbiquad vdd 0 outn outp bqp bqn vocmf ibiasf bias_en cm_rst citra_biquad
 Rvocmf vcm vocmf 40k
 Cvocmf vocmf 0 3.2p
 Ireff ibiasf 0 pwl(0 {i0} {t_en} {i0} {t_en+1n} {i1})
-Xdiffq vdd 0 bqp bqn vcm vcm ibiasq bias_en cm_rst citra_vi_diff
+Xiso 0 bqp bqn iqp iqn citra_isolation
+Xdiffq vdd 0 iqp iqn vcm vcm ibiasq bias_en cm_rst citra_vi_diff
 Irefq ibiasq 0 pwl(0 {i0} {t_en} {i0} {t_en+1n} {i1})
 Xdiff vdd 0 vcm vcm inp inn ibiasd bias_en cm_rst citra_vi_diff
 Irefd ibiasd 0 pwl(0 {i0} {t_en} {i0} {t_en+1n} {i1})
