@@ -69,38 +69,41 @@ signoff: build
 # Operating points at slow_cold, the headroom corner, as the block benches write them
 OP_BENCHES := bias_block:citra_bias amp_main:citra_ota_main amp_feedback:citra_ota_fb differentiator:citra_vi_diff
 op-listings: build
+	signoff sim signoff/citra.toml $(foreach pair,$(OP_BENCHES),$(firstword $(subst :, ,$(pair)))) --corner slow_cold -j 4 --out build/signoff/op > build/op.log; \
+	if [ $$? -ge 2 ]; then cat build/op.log; exit 1; fi
 	for pair in $(OP_BENCHES); do \
 	    bench=$${pair%%:*}; cell=$${pair##*:}; \
-	    signoff sim signoff/citra.toml $$bench --corner slow_cold >/dev/null || exit 1; \
-	    cp build/signoff/citra.sim.$$bench/spec/$$bench/slow_cold/op.txt doc/op/$$cell.slow_cold.txt || exit 1; \
+	    cp build/signoff/op/spec/$$bench/slow_cold/op.txt doc/op/$$cell.slow_cold.txt || exit 1; \
 	done
 
-# A bench run that misses a row exits 1 and is still a record; an error (2 and above) or a run
-# that printed no figures stops the target.
-define record_bench
-	signoff sim $(1) $(2) --corner $(3) $(4) > $(5); status=$$?; \
-	if [ $$status -ge 2 ] || ! grep -q "^$(2) $(3)" $(5); then cat $(5); exit 1; fi
+# A bench run that misses a row exits 1 and is still a record; an error (2 and above), or a
+# bench and corner that printed no figures, stops the target.
+define record_benches
+	signoff sim $(1) $(2) --corner $(subst $(space),$(comma),$(3)) -j $(JOBS) $(4) --out build/signoff/$(5) > build/$(5).log; \
+	status=$$?; if [ $$status -ge 2 ]; then cat build/$(5).log; exit 1; fi; \
+	for bench in $(2); do for corner in $(3); do \
+	    grep -q "^$$bench $$corner" build/$(5).log || { cat build/$(5).log; exit 1; }; \
+	done; done
 endef
+space := $(subst ,, )
+comma := ,
+JOBS ?= 8
 
 # Fixed-seed mismatch of the ac bench at typical and at the worst corner of rejection
 MISMATCH_CORNERS := typical slow_hot
 MISMATCH_SEED := 2026
 mismatch: build
 	mkdir -p build/mismatch
-	for corner in $(MISMATCH_CORNERS); do \
-	    $(call record_bench,signoff/citra.toml,ac,$$corner,--samples 30 --seed $(MISMATCH_SEED),build/mismatch/ac.$$corner.log); \
-	    grep "^ac $$corner" build/mismatch/ac.$$corner.log; \
-	done
+	$(call record_benches,signoff/citra.toml,ac,$(MISMATCH_CORNERS),--samples 30 --seed $(MISMATCH_SEED),mismatch/ac)
+	grep "^ac .*mismatch" build/mismatch/ac.log
 
 # Each block's shortest bench, and the ac and stb benches, at the crossings of design/crossings.toml
 CROSSINGS := fast_hot_low_supply slow_cold_high_supply slow_devices_low_rc fast_devices_high_rc
 CROSSING_BENCHES := bias_block amp_main amp_feedback differentiator ac stb
 crossings: build
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    $(call record_bench,design/crossings.toml,$$bench,$$corner,,build/crossings/$$bench.$$corner.log); \
-	    grep "^$$bench $$corner\|^row.*missed" build/crossings/$$bench.$$corner.log; \
-	done; done
+	$(call record_benches,design/crossings.toml,$(CROSSING_BENCHES),$(CROSSINGS),,crossings/all)
+	grep "^[a-z_]* [a-z_]*: \|^row" build/crossings/all.log
 
 clean:
 	rm -rf build spec

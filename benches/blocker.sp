@@ -22,12 +22,12 @@ save v(outp) v(outn)
 set wr_singlescale
 set wr_vecnames
 
-ac lin 2 500k 1Meg
+ac dec 10 500k 1Meg
 let alone = mag(v(outp) - v(outn))
 wrdata blocker_ac.txt alone
 
-* the record from 1.5 us holds two tone periods and 24 blocker periods
-tran 2n 5.5u 0 2n
+* the record from 1.5 us holds one tone period and 12 blocker periods
+tran 2n 3.5u 0 2n
 linearize
 let both = v(outp) - v(outn)
 wrdata blocker.txt both

@@ -1,14 +1,14 @@
 .subckt citra_biquad_network vss inp inn sump sumn outp outn
 
 * INPUT ELEMENT, RX || (CX + RCX)
-* Rcx ends the capacitive divider Cx / C2 above about 30 MHz, so B falls there and the loop
-* through the differentiator loses gain where the amplifiers have run out of phase.
+* Rcx ends the capacitive divider Cx / C2 above about 10 MHz, so B falls there and the loop
+* through the differentiator has lost gain by 33 MHz, where the amplifiers have run out of phase.
 XRxp inp sump vss sky130_fd_pr__res_high_po w=2.85 l=4.88 ; 701 ohm, noise sets it low
 XRxn inn sumn vss sky130_fd_pr__res_high_po w=2.85 l=4.88
 XCxp inp cxp sky130_fd_pr__cap_mim_m3_1 w=218.1 l=218.1 ; 95.1 pF, upper real zero of B
 XCxn inn cxn sky130_fd_pr__cap_mim_m3_1 w=218.1 l=218.1
-XRcxp cxp sump vss sky130_fd_pr__res_high_po w=14.6 l=1.18 ; 54 ohm
-XRcxn cxn sumn vss sky130_fd_pr__res_high_po w=14.6 l=1.18
+XRcxp cxp sump vss sky130_fd_pr__res_high_po w=14.6 l=6.59 ; 175 ohm
+XRcxn cxn sumn vss sky130_fd_pr__res_high_po w=14.6 l=6.59
 Cxp_bottom cxp vss 1.43p
 Cxn_bottom cxn vss 1.43p
 
@@ -19,7 +19,7 @@ XRt1p outp midp vss sky130_fd_pr__res_high_po w=2.85 l=1.75 ; 342 ohm, B(0) = 2 
 XRt2p midp sump vss sky130_fd_pr__res_high_po w=2.85 l=1.75
 XRt1n outn midn vss sky130_fd_pr__res_high_po w=2.85 l=1.75
 XRt2n midn sumn vss sky130_fd_pr__res_high_po w=2.85 l=1.75
-XC1 midp midn sky130_fd_pr__cap_mim_m3_1 w=434.7 l=434.7 ; 378 pF, 700 pF per side, sets the T network's zero
+XC1 midp midn sky130_fd_pr__cap_mim_m3_1 w=434.7 l=434.7 ; 378 pF, twice that per side, sets the T network's zero
 C1_bottom midn vss 5.67p
 
 * FEEDBACK CAPACITOR C2

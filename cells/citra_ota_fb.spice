@@ -75,11 +75,11 @@ XMgp_off_n gp_n bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * Rz stays near 100 ohm. Larger values peak with the x1 capacitance near 300 MHz and cost the
 * biquad's loop its gain margin there.
 XRz_p x1p zp vss sky130_fd_pr__res_high_po w=5.73 l=0.52 ; 100 ohm
-XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 ; 10 pF Miller capacitor
-Cbp_p zp vss 0.15p
+XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=61.2 l=61.2 ; 7.5 pF Miller capacitor
+Cbp_p zp vss 0.11p
 XRz_n x1n zn vss sky130_fd_pr__res_high_po w=5.73 l=0.52
-XCc_n outn zn sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-Cbp_n zn vss 0.15p
+XCc_n outn zn sky130_fd_pr__cap_mim_m3_1 w=61.2 l=61.2
+Cbp_n zn vss 0.11p
 
 * COMMON-MODE SENSE
 * 20 kohm a side, bypassed so the error-pair gates add no pole near the CM crossover

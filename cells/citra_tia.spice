@@ -4,10 +4,10 @@
 * Each output feeds back to the opposite input; the MIM bottom plate is on the output side.
 XRFp outn inp vss sky130_fd_pr__res_high_po w=2.85 l=3.13 ; 500 ohm, 60 dBohm differential
 XRFn outp inn vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-XCFp inp outn sky130_fd_pr__cap_mim_m3_1 w=321.7 l=321.7 ; 207 pF, first-order pole and most of the feedback above the band
-XCFn inn outp sky130_fd_pr__cap_mim_m3_1 w=321.7 l=321.7
-CFp_bottom outn vss 3.10p
-CFn_bottom outp vss 3.10p
+XCFp inp outn sky130_fd_pr__cap_mim_m3_1 w=301.7 l=301.7 ; 182 pF, first-order pole and most of the feedback above the band
+XCFn inn outp sky130_fd_pr__cap_mim_m3_1 w=301.7 l=301.7
+CFp_bottom outn vss 2.73p
+CFn_bottom outp vss 2.73p
 
 * OUTPUT CLAMP
 XMclamp_n outp clamp outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 150 ohm across the outputs

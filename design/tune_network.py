@@ -3,7 +3,7 @@
 Each trial writes the network into a scratch copy of the project and runs there, at every
 corner on the schematics, the ac bench and a quicker loop deck (design/tune_loops.sp: the main,
 biquad and outer loops of the stb bench, without its kick and its boost and common-mode loops).
-The score is the worst margin over the corners of rejection at 6 MHz against 21 dB, of the 6 to
+The score is the worst margin over the corners of rejection at 6 MHz against 21.5 dB, of the 6 to
 30 MHz stopband against 17 dB, and of the loops' phase margins against 46 degrees and gain
 margins against 6.3 dB (a dB of each counts as 2 degrees, and a dB of stopband half a dB), less
 penalties for f3 off the geometric centre of the window, typical f3 away from its target, and
@@ -95,7 +95,7 @@ def post():
 
 def worst_margin(f):
     loops = min(f[name] for name in LOOPS)
-    return min(f["rejection_db"] - 21, (f["stopband_db"] - 17) / 2, (loops - 46) / 2, f["gain_margin_db"] - 6.3)
+    return min(f["rejection_db"] - 21.5, (f["stopband_db"] - 17) / 2, (loops - 46) / 2, f["gain_margin_db"] - 6.3)
 
 
 def score(figures, f3_typical):

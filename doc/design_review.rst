@@ -2,9 +2,13 @@ Design review of the CITRA plan
 ===============================
 
 The plan was read against the specification before any circuit was drawn, and read again later
-by a second set of cases. Each finding below was worked by hand or by closed-form arithmetic, and
-the second set of cases was then simulated where a bench could show it. The table keeps the
-failing case, how serious it is, what was done and which row or run of this project covers it.
+by a second set of cases. Each of those findings was worked by hand or by closed-form
+arithmetic, and the second set was then simulated where a bench could show it. Rows 21 to 28 come
+from a reading of the first cut's netlists, benches and CI outputs at all five corners. Rows 29 to
+33 come from a third reading, made apart from the design work, of the architecture changes made
+for them (the class AB amplifiers, the isolation resistors, Rcx and the split gain boost of the
+differentiator). The table keeps the failing case, how serious it is, what was done and which
+row or run of this project covers it.
 
 .. list-table::
    :header-rows: 1
@@ -203,9 +207,158 @@ amp_feedback) at the corners named.
      - The common-mode loops are now broken at each amplifier's error-pair gate with two
        injections, in build-time copies of the amplifiers.
      - main_common_mode_phase_margin, feedback_common_mode_phase_margin (stb)
+   * - 21
+     - The stopband collapses above the notch, so the 6 MHz row samples a notch flank. At
+       be51312 the notch moved from about 4 MHz (slow_hot) to 7 MHz (fast_cold) and the response
+       climbed back above it, to 9.3 dB of attenuation at 16.8 MHz at fast_hot. The main
+       amplifier reached about 30 MHz and the feedback amplifier 57 MHz, against about 140 and
+       100 MHz that the active path asks for in its real loads.
+     - serious
+     - Both amplifiers now have class AB output stages: the main amplifier reaches about
+       150 MHz in its load at 3.7 mA, the feedback amplifier @FBGBW@ at 2.7 mA, without the 20 pF
+       damping capacitors. The network was retuned on the transistor benches at all five
+       corners. The stopband row is a stretch row of the project.
+     - rejection (ac) at every corner; stopband (ac, stretch)
+   * - 22
+     - Rejection moves with mismatch: 22.0 to 25.5 dB over 30 fixed-seed samples at typical
+       (sigma 0.9 dB), so a corner near 20.5 dB fails on a bad sample.
+     - serious
+     - `make mismatch` runs 30 samples of the ac bench at typical and at slow_hot, with the
+       differentiator extracted; doc/mismatch.md records the spread. @MISMATCH@
+     - make mismatch (doc/mismatch.md)
+   * - 23
+     - The differentiator's X node sat at 300 to 540 ohm against 1/(omega C_M) of about 1.1 kohm
+       at 6 MHz, so its output current was tens of percent off at the blocker, and the boost
+       loop had 46.0 degrees at fast_cold.
+     - serious
+     - The gain boost splits into a slow high-gain path to the NMOS mirror gates and a fast path
+       coupled to the PMOS mirror and a short helper mirror. X stays below 75 ohm to 6 MHz and
+       the transadmittance error within 10% at every corner with the cell extracted.
+     - x_ohm and yerr (differentiator bench, printed at every corner); the row of
+       signoff/vi_diff.toml; boost_loop_phase_margin (stb)
+   * - 24
+     - The bias start-up row could not fail: every judged branch was a plain mirror of the bench
+       reference (worst 0.04%), and the gain-boost loop, the one loop that must come up by
+       itself, was judged by nothing.
+     - moderate
+     - The row now also judges the boost branch (the current in Ra beside the boost device) and
+       the fast path's branch (the current in Rq), read by Ohm's law, since the extracted netlist
+       gives its devices no stable names. The ramp follows the sequencer's reset, with cm_rst and
+       the clamp held. With cm_rst held low instead, the fast path's branch was 15% from its
+       final value 2 us after the ramp at slow_cold.
+     - bias_startup (startup)
+   * - 25
+     - The main loop's gain margin was 3.5 dB at 298 MHz at slow_cold and no row held it.
+     - moderate
+     - A project row holds the worst gain margin of the filter's loops to 6 dB, judged with the
+       differentiator extracted.
+     - loop_gain_margin (stb)
+   * - 26
+     - The common-mode loops are regenerative when broken (T = -52 at typical and -20.6 at
+       slow_cold at 1 kHz), so an encirclement count read 0 or 2 for the same shape.
+     - minor
+     - The encirclement figure is dropped. The stb bench prints each common-mode loop's DC gain
+       (cm_main_dc_gain, cm_feedback_dc_gain), and the closed-loop kick decides stability.
+     - cm_main_dc_gain, cm_feedback_dc_gain and closed_loop_settles (stb)
+   * - 27
+     - The amp_feedback bench read 1 degree of margin at slow_cold because its load had no
+       return path through the main amplifier.
+     - moderate
+     - Both amplifier benches now load their amplifier through the project's cells as the
+       filter does: the biquad network, a differentiator behind the isolation resistors, and a
+       main amplifier closed in its own RF and CF. They print gain, GBW, margins and output
+       swing at every corner.
+     - amp_main and amp_feedback block benches
+   * - 28
+     - Bandwidth: the kit's RC product spans more than the window, and the filter has no trim.
+     - moderate
+     - Third attempt: f3 centred geometrically between slow_hot and fast_cold on the transistor
+       benches. @BW@ The row stays open in signoff/pending with the figures of all three
+       attempts and the analysis of the RC spread (design notes, Filter network).
+     - bandwidth (ac), signoff/pending
+   * - 29
+     - The boost loop oscillates under the 300 uA blocker. At the blocker's peaks the short NMOS
+       mirror (Mh) or the PMOS mirror carries about 150 uA, so its gm, and the fast path's loop
+       gain with it, rises five to ten times over the quiescent point, where each Mh device has
+       3.2 uS at slow_cold. Simulated at fast_cold, the cell alone, driven at 6 MHz through 100
+       ohm with 0.133 V (150 uA a side into C_M), rings near 380 MHz for about 40 ns of each
+       blocker cycle, with 1.7 V peak to peak at q and 2.2 mA peak to peak in the output current.
+       With 5 mV of drive it stays quiet. At typical it stays quiet at 0.133 V and rings near 375
+       MHz at 0.2 V (225 uA a side). In the whole filter with the blocker bench's sources and a
+       0.05 ns step, q swings 1.86 V peak to peak at 348 MHz without a break and the differential
+       output carries 0.12 V peak to peak of it. The same filter without the blocker stays quiet.
+       The blocker bench at fast_cold reads 2.08 dB of tone shift against 1 dB, and took
+       11.5 minutes.
+     - serious
+     - @R29FIX@
+     - blocker_desensitisation (blocker) at every corner; @R29COV@
+   * - 30
+     - At acab9a2 the amp_feedback and amp_main benches hang a differentiator directly on the
+       biquad's outputs, with no R_iso, and the differentiator bench drives the cell from 50 ohm.
+       These are the conditions that oscillated near 59 MHz, so the feedback amplifier's
+       own-loop margins, its kick and its loop gain at 6 MHz, and the main amplifier's load, come
+       from a filter that is not the one built. Worked by reading the decks.
+     - moderate
+     - The amplifier benches load every differentiator through citra_isolation. @R30FIX@
+     - amp_main, amp_feedback and differentiator block benches; the stb rows (filter_loops.sp
+       has the same cell)
+   * - 31
+     - The feedback amplifier's Miller capacitor, raised to 10 pF for the outer loop's gain
+       margin, lowers its GBW from about 106 to 80 MHz. Simulated with the network as read, the ac
+       bench gives 20.8 dB of rejection at typical, 20.6 at fast_hot, 20.9 at slow_hot, 22.0 at
+       slow_cold and 23.8 at fast_cold, under the 21 dB design target at three corners. The same
+       network with 7.5 pF gives 22.4, 23.2 and 22.2 dB at typical, fast_hot and slow_hot. With 10
+       pF the stb bench at fast_cold gives the biquad's own loop 46.0 degrees and the outer loop
+       6.8 dB of gain margin, so about 1 degree and 0.8 dB are left on the stability side too. In
+       the same ac runs the bandwidth is 1.51 MHz at slow_hot and 2.61 MHz at fast_cold (finding
+       9).
+     - moderate
+     - @R31FIX@
+     - rejection (ac) at every corner; feedback_loop_phase_margin and loop_gain_margin (stb)
+   * - 32
+     - Well below the 0.94 MHz corner of Rgp and Cc the PMOS mirror's gates rest on the bias
+       diode, so the PMOS mirror is a fixed 8 uA source and only the NMOS mirror follows the slow
+       path. The current the active path can return on its positive half-cycle is then close to 8
+       uA a side at X, 16 uA at the output, and at 500 kHz the PMOS mirror follows q by only about
+       half. Worked by hand with C_IN = 60 pF, B near 0.8 and the feedback admittance: the active
+       path carries about 9% of the input at 500 kHz and 13% at 1 MHz, so an in-band tone near 180
+       uA at 500 kHz, less the PMOS mirror's share, cuts the NMOS mirror off on one half-cycle,
+       and the boost loop loses its slow path there. Every bench uses a 10 uA tone.
+     - minor
+     - The specification sets no in-band level, so no change is made. The limit belongs in the
+       model's swing limits, and a larger in-band tone in the differentiator bench would measure
+       it.
+     - nothing yet (the model's swing limits, signoff/pending)
+   * - 33
+     - The design notes still give the feedback amplifier 18 pF of Cc with Rz near 370 ohm and 20
+       pF output capacitors, CF = 170 pF and C_M = 24.6 pF. They record neither R_iso and the 59
+       MHz oscillation it removed, nor Rcx, nor the class AB stages. signoff/pending gives 17.9 dB
+       of rejection at slow_hot, where the ac bench now gives 20.9 dB, and the README results
+       table is from be51312, older than every change reviewed here. Worked by reading.
+     - minor
+     - The design notes record each failure and its fix, signoff/pending gives the figures of
+       this tree, and the README's table is refreshed from the CI run of this change.
+     - README results table
 
-Cases the reader worked that held: tail headroom at slow_cold (67, 58 and 62 mV above Vdsat),
+Cases worked in the first two readings that held: tail headroom at slow_cold (67, 58 and 62 mV above Vdsat),
 VOCM wake-up (0.27 us time constant, settled before ready), the 29.5 uA of the bench load on each
 output, the common-mode reset from both rails at all five corners, the closed-loop kick at all
 five corners, the outer and boost loops (70 to 82 degrees), the ideal synthesis and the biquad's
 swing for the blocker (48 to 101 mV).
+
+Cases worked in the third reading that held: R_iso adds 1.3 nV/rtHz in series with C_M, about 0.5 pA/rtHz a side at the
+mirror output at 1 MHz, and Rcx adds less than 0.1 pA/rtHz. The noise of Rgp and Rgh moves the
+input and output devices of a mirror alike, so only the current through C_M reaches the output,
+and the noise of Rg and Rab in the amplifiers is divided by the Miller loop to about 0.04 nV/rtHz
+at the input. In the ac bench R_iso costs 0.2 to 0.3 dB of rejection and 0.05 to 0.06 MHz of
+bandwidth, and Rcx 0.1 to 0.2 dB (typical and fast_hot, simulated). The main amplifier's L = 0.18
+um output stage runs at 1.19 mA at typical and 1.43 mA at fast_hot, and the filter draws 7.76 mA
+at typical (operating point, simulated). The common-mode loops keep DC loop gains of 13.7 and 12.3
+with 59.5 and 71.3 degrees at fast_cold (stb). At wake-up the rise of q from 0 V kicks gh about
+0.8 V up, since gh has no reset switch, but it decays with 85 ns well inside the 1.25 us reset and
+moves only the common mode. In power-down q, gh, gn and X go to vss and gp and a to vdd, with no
+path left. The boost loop has no second DC solution, because gp and gh are capacitively coupled
+and a low X lifts a, drops gn and lets X rise again. At slow_cold q rests at 0.83 V with 0.79 V
+across Mpc against 0.16 V of Vdsat, enough for its swing, and a 2% ratio error in the Mh mirror at
+150 uA shifts the outputs by about 1 mV during the blocker. The filter without the blocker stays
+quiet at fast_cold with a 0.05 ns step.

@@ -4,7 +4,7 @@ from measure.spectrum import tone
 from measure.waves import MeasureError, figure, read_table, run_dir
 
 TONE_HZ = 500e3
-WINDOW = (1.5e-6, 5.5e-6)
+WINDOW = (1.5e-6, 3.5e-6)
 
 
 def main():

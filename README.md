@@ -59,18 +59,46 @@ corner is named in each row, and the open rows stand in signoff/pending with the
 
 ## Use
 
+Install the Python packages once with `python3 -m pip install -r requirements.txt`. The tools
+below must be on the PATH.
+
 | Command | What it does |
 |---|---|
-| `make typical` | builds the sequencer views and runs the whole macro at typical: power-down, wake-up and a 500 kHz tone |
+| `make build` | the sequencer's views, the differentiator's layout and its extracted netlist, and the stb bench's loop copies |
 | `make check` | the test command: pytest on the measurements, `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
+| `make typical` | the whole macro at typical: power-down, wake-up and a 500 kHz tone |
+| `make mismatch` | 30 fixed-seed mismatch samples of the ac bench at typical and slow_hot (doc/mismatch.md) |
+| `make crossings` | the block benches and the ac and stb benches at the corner crossings of design/crossings.toml (doc/crossings.md) |
+| `make layout-png` | the picture of the differentiator's layout in doc/ |
 
-`make check` is what CI runs (`.ci/run`, which installs the Python packages first). Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in signoff/pending with its reason.
+`make check` is what CI runs (`.ci/run`, which installs the Python packages first). It takes
+about @CITIME@ minutes on 8 cores. The verdict is the last line of `signoff run`, and the
+pending list is printed after it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending with its reason. The results table of the
+filter is written to build/signoff/citra/spec/table.md.
 
-Tools: ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, Yosys, Tcl,
-Python 3 with NumPy and pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off
-command installed on these machines. scipy is needed only for design/synthesis.py.
+The benches run at five corners (signoff/corners.limits.toml). Slow corners pair ss devices with
+high poly resistance and high MIM capacitance, fast corners pair ff devices with low ones.
+
+| Corner | Devices | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| typical | tt | 1.8 V | 27 C | nominal |
+| slow_hot | ss | 1.62 V | 85 C | high |
+| slow_cold | ss | 1.62 V | -40 C | high |
+| fast_cold | ff | 1.98 V | -40 C | low |
+| fast_hot | ff | 1.98 V | 85 C | low |
+
+One bench at one corner is rerun with `signoff sim signoff/citra.toml BENCH --corner CORNER`
+(add `--schematic` to simulate the differentiator's schematic instead of its extracted
+netlist). The system bench wakes two copies of the macro from one sequencer. The next stage's
+bias node of the _low copy starts at 0 V and that of the _high copy at vdd, so their figures
+show the output common mode pulled from either rail before ready.
+
+Tools: ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, Yosys, Magic
+with the SKY130 PDK under $PDK_ROOT, Tcl, Python 3 with NumPy and pytest, and `signoff`, the
+sign-off command installed on these machines, which the project needs for the extraction in
+`make build` and for `make check`. KLayout's Python is needed only for the layout picture and scipy only for
+design/synthesis.py.
 
 ## Pins
 
@@ -89,10 +117,11 @@ command installed on these machines. scipy is needed only for design/synthesis.p
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: citra_bias, citra_ota_main, citra_ota_fb, citra_vi_diff (the leaves that signoff lists), citra_biquad, citra_tia and citra_interface (levels above) |
+| cells/ | one SPICE subcircuit a block: citra_bias, citra_ota_main, citra_ota_fb, citra_vi_diff (the leaves that signoff lists), citra_biquad, citra_tia with citra_isolation, and citra_interface (levels above) |
+| layout/ | the differentiator's Magic script and the script of its picture |
 | rtl/, syn/, mk/ | the sequencer, its d_cosim shell, its Yosys synthesis and the writer of its kit-cell netlist |
 | benches/ | ngspice decks: ac, blocker, noise, system, idle, stb, startup, offset, and block benches in benches/blocks/ |
-| measure/ | the Python measurements run after each deck; tests/ holds their tests |
-| design/ | the ideal synthesis of the feedback network |
-| doc/ | design review, design notes, and in doc/op/ the operating points at slow_cold, written by `make op-listings` from the block benches |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| measure/ | the Python measurements run after each deck; tests/ holds their tests, and tests/faults/ the planted faults |
+| design/ | the ideal synthesis of the feedback network, the network tuner and its loop deck, the kit's RC spread and the corner crossings |
+| doc/ | design review, design notes, mismatch and crossings records, the layout picture, and in doc/op/ the operating points at slow_cold, written by `make op-listings` from the block benches |
+| signoff/ | the sign-off configurations of the filter and the differentiator, the locked limits and the open items |

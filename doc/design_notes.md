@@ -41,33 +41,50 @@ that showed them.
 
 - **The ideal network needs a feedback amplifier of about 200 MHz.** Above the T network's zero
   its midpoint capacitor shunts the feedback onto C2, so the biquad's noise gain at 6 MHz is
-  about 22, and the feedback amplifier reached 57 MHz of GBW at typical before the loop through
-  the differentiator and the main amplifier lost its margin. With the ideal values the filter
-  gave 1.50 to 1.57 MHz and 14 to 16 dB of rejection at typical (ac, typical). Faster
-  amplifiers were tried in behavioural form: 150 MHz in the feedback amplifier alone took the
-  outer loop to 21 degrees, because the main amplifier (30 MHz) then sets the crossing.
-- **The network was tuned against the transistor benches instead.** CF, Cx, C2, C1, C_M and
-  the T network's resistors were searched (Nelder-Mead on the ac bench at all five corners) for
-  the largest rejection at 6 MHz at the worst corner, with f3 centred geometrically between
-  slow_hot and fast_cold, the response above 8 MHz at least 10 dB below the passband at every
-  corner, and no passband peaking over 0.5 dB. A first search at typical alone found 35 dB
-  there, but with a notch placed on 6 MHz and a 5 dB peak at 12 MHz at slow_cold, so it was
-  dropped. The result moves feedback current from the active path into CF: CF = 170 pF,
-  C_M = 24.6 pF (C_IN = 49 pF), Cx = 140 pF, C2 = 10.8 pF, C1 = 159 pF between the midpoints
-  and 272 ohm in each arm of the T network. It gives 2.00 MHz and 23.5 dB at typical, and
-  17.9 dB at slow_hot (signoff run, schematic). The smaller C_M also cut the differentiator's
-  noise share from 6.0 to 5.1 pA/rtHz (noise, typical).
-- **Bandwidth window, attempts.** The kit's RC product spans 1.78:1 between slow_hot and
-  fast_cold, the window 1.63:1, and the filter has no trim. Attempt 1 centred the ideal
-  network at 2.05 MHz, and the real amplifiers pulled typical down to 1.50 MHz, so slow_hot fell
-  to 1.2 MHz (ac). Attempt 2 centred f3 geometrically between slow_hot and fast_cold on the
-  transistor benches: 1.54 MHz at slow_hot, 2.00 at typical and 2.70 at fast_cold (signoff run,
-  schematic), missing by 3.6% and 3.8%.
-- **The biquad's own loop near 300 MHz.** With C_M at 24.6 pF as its only load, the feedback
-  amplifier's output stage and its Miller loop peaked near 300 MHz, and the biquad's own loop
-  came within 1.4 dB of oscillating at slow_cold (13 degrees). A larger Cc did nothing there. A
-  20 pF MIM from each output to vss brought it to 51 degrees and 7 dB, for 0.4 dB of rejection
-  at typical.
+  about 22, and the first cut's feedback amplifier reached 57 MHz of GBW at typical before the
+  loop through the differentiator and the main amplifier lost its margin. With the ideal values
+  that filter gave 1.50 to 1.57 MHz and 14 to 16 dB of rejection at typical (ac, typical).
+- **A network tuned around slow amplifiers held 6 MHz at typical only.** The first cut's network
+  was searched on the ac bench at all five corners around a 30 MHz main and a 57 MHz feedback
+  amplifier. It placed a notch that moved from about 4 MHz at slow_hot to 7 MHz at fast_cold,
+  and above the notch the response climbed back to 9.3 dB of attenuation at 16.8 MHz at
+  fast_hot (CI run of be51312). Rejection was 17.9 dB at slow_hot. Both amplifiers were then
+  made faster (class AB, below) and the network was searched again with the loops in the score.
+- **The search now weighs the loops.** design/tune_network.py runs the ac bench and a loop deck
+  (the main, biquad and outer loops of the stb bench) at all five corners for each trial, and
+  takes the worst corner of rejection, stopband, phase margin and gain margin, with f3 centred
+  geometrically between slow_hot and fast_cold. Rejection and the biquad's own loop trade
+  directly: the own loop crosses near 2.2 MHz, where the feedback amplifier adds almost no phase,
+  so its margin is set by the Q of the network's complex poles, and every degree above 45 costs
+  notch depth. @NETWORK@
+- **The filter rang near 59 MHz with the differentiator on the biquad's outputs.** The boost
+  loop leans on the impedance that drives C_M, and the class AB outputs are low there. A
+  res_high_po of about 100 ohm in each line (citra_isolation) removed the ringing (stb kick,
+  typical). 50 ohm was too little, and 200 ohm cost the boost loop its margin at slow_cold.
+  The resistors cost 0.2 to 0.3 dB of rejection.
+- **Outer loop gain margin near 35 MHz.** The loop through the biquad, the differentiator and
+  the main amplifier crossed -180 degrees near 33 MHz with too little margin, because Cx and C2
+  form a capacitive divider that keeps the biquad's gain up above its band. 50 ohm in series
+  with Cx (Rcx) ends that divider above about 30 MHz. The feedback amplifier's Miller capacitor
+  sets the same trade: with the network as it stood, 7.5 pF gave 22.2 dB of rejection at the
+  worst corner and 4.4 dB of gain margin at fast_hot, 10 pF gave 20.6 dB and 6.3 dB (ac and the
+  loop deck, five corners, schematic). @CCFB@
+- **Bandwidth window, three attempts.** The RC product of the kit, taken as RF (res_high_po,
+  2.85 by 3.13 um) times a 100 um square cap_mim_m3_1 in design/rc_spread.sp, is 10.02 ns at
+  typical, 12.99 ns at slow_hot, 12.39 ns at slow_cold, 7.50 ns at fast_cold and 7.86 ns at
+  fast_hot. The resistor moves by about 12% each way between its corners (420.8 to 579.9 ohm)
+  and rises with temperature by about 0.04% a kelvin (420.8 ohm at -40 C against 441.2 ohm at
+  85 C, fast), and the MIM moves by 11.7% each way (17.82 to 22.41 pF). The product therefore
+  spans 1.73:1 between slow_hot and fast_cold against a window of 1.63:1, and the filter has
+  no trim, so even a response centred geometrically misses by 3.3% at both ends. Attempt 1
+  centred the ideal network at 2.05 MHz, and the real amplifiers pulled typical down to
+  1.50 MHz, so slow_hot fell to 1.2 MHz (ac). Attempt 2 centred f3 geometrically on the
+  transistor benches: 1.54 MHz at slow_hot, 2.00 at typical and 2.70 at fast_cold (CI run of
+  be51312). Attempt 3, with the faster amplifiers and the extracted differentiator: @BW3@
+- **The biquad's own loop near 300 MHz (first cut).** With C_M at 24.6 pF as its only load,
+  the first cut's feedback amplifier peaked near 300 MHz, and the biquad's own loop came within
+  1.4 dB of oscillating at slow_cold. 20 pF MIMs from each output to vss brought it to
+  51 degrees. The class AB amplifier has no such capacitors.
 
 ## Amplifiers
 
@@ -92,12 +109,28 @@ that showed them.
   degeneration cut from 560 to 450 ohm.
 - **Flicker of the first-stage loads** gave 94% of the first main amplifier's 3.5 nV/rtHz.
   Degenerated 160/2 um loads brought it to 2.2 nV/rtHz (amp_main, typical).
-- **Feedback amplifier Cc and Rz.** With Cc of 7 pF the biquad's own loop went unstable in the
-  filter, and Cc of 10 to 12 pF with Rz of 0.5 to 1 kohm oscillated at 313 to 350 MHz, Rz
-  resonating with the first-stage output capacitance. Only the kick showed it, the AC margins
-  did not. Rz of 250 ohm removed the ringing but lost the left-half-plane zero and the CM loop
-  fell to 31 degrees. The cell now has Cc = 18 pF with Rz near 370 ohm, a 4 kohm resistor
-  between the halves of the CM error pair's split tail, and 3.2 pF sense bypass capacitors.
+- **Feedback amplifier Cc and Rz (first cut).** With Cc of 7 pF the first cut's biquad loop
+  went unstable in the filter, and Cc of 10 to 12 pF with Rz of 0.5 to 1 kohm oscillated at 313
+  to 350 MHz, Rz resonating with the first-stage output capacitance. Only the kick showed it,
+  the AC margins did not. That cell settled on 18 pF with Rz near 370 ohm. The class AB cell
+  keeps Rz near 100 ohm, because larger values peak with the first-stage output capacitance
+  near 300 MHz and cost the biquad's loop its gain margin there.
+- **Class A output stages were too slow for the active path.** The first cut's amplifiers
+  reached about 30 MHz (main) and 57 MHz (feedback) in their loads. Both now drive the output
+  PMOS too: its gate follows the first-stage output through a MIM capacitor and takes its DC
+  from a bias diode of its own length through a large poly resistor, shorted during cm_rst. The
+  main amplifier reaches about 150 MHz with 36 mS of output transconductance at 3.7 mA, with a
+  2.7 mm input pair at L = 0.35 um and 5.9 pF of Miller capacitance (amp_main, typical); the
+  feedback amplifier runs at 2.7 mA with no output damping capacitors.
+- **The feedback amplifier's CM pole fell into its CM loop.** With the CMFB diodes equal to the
+  loads, the gcm node's pole sat near the common-mode crossover of the faster amplifier. The
+  diodes are now a quarter of the loads, and the error pair doubled to 800 um for its tail
+  headroom at slow_cold.
+- **The class AB gates need the reset.** Their DC comes through 25 kohm (feedback) and
+  200 kohm (main) against the coupling capacitors, so without cm_rst the filter's supply
+  current still crept from 6.54 to 6.62 mA between 10 and 12 us after a supply ramp at
+  slow_cold (startup, schematic). cm_rst shorts those resistors, and the sequencer asserts it
+  whenever it raises bias_en, so the start-up bench follows that order.
 - **Wide devices.** The continuous models fail beyond W = 1000 um per instance, so large
   devices use m.
 
@@ -109,6 +142,21 @@ that showed them.
 - **PMOS sensing at X does not fit.** With X near 0.7 V and pfet_01v8 needing about 1 V,
   neither a PMOS input pair nor a class-AB stack fits in 1.62 V. X is sensed by an NMOS
   common-source stage, and X sits one Vgs above vss.
+
+- **X at 300 to 540 ohm with a single boost path.** One boost amplifier driving the NMOS mirror
+  gates could not hold X low at 6 MHz, where 1/(omega C_M) is about 1.1 kohm, so the output
+  current was tens of percent off at the blocker and the boost loop had 46 degrees at fast_cold.
+  The boost now has a fast node a (diode plus Ra) that feeds a slow high-gain drive of the long
+  NMOS mirror and a fast drive q, which reaches the PMOS mirror's gates through a capacitor.
+  X stays below 75 ohm to 6 MHz (differentiator, five corners).
+- **X jumped when the long NMOS mirror took over a blocker's negative half.** The L = 4 um
+  mirror is too slow to take the current from the PMOS mirror at 6 MHz. A short helper mirror
+  that idles just below threshold, driven from q through its own capacitor, sinks the peaks.
+- **The extracted parasitics ate the error budget.** With the cell drawn, the transadmittance
+  error at 6 MHz grew past 10% at some corners, so the slow path to the NMOS mirror was made
+  stronger. The cell's schematic follows the layout (unit MIMs, finger counts, L of 0.35 um for
+  the switches) and carries no wire loads of its own.
+@DIFFBLK@
 
 ## Sequencer
 
@@ -124,6 +172,18 @@ that showed them.
 - **A second d_cosim instance of the same Verilator library crashes ngspice** (exit -11 after
   a duplicate cm_irreversible). The system bench drives both copies of the macro from one
   instance through each copy's own buffers.
+- **Device names do not survive extraction.** The start-up bench read the boost device and the
+  NMOS mirror input by name, and the flat extracted netlist names its devices X0 to X551, so
+  every run failed (CI run of acab9a2). The boost branches are now read through Ra and Rq
+  by Ohm's law, which holds in both netlists.
+- **The blocker bench ran out of time at slow_cold.** Two copies of the filter, each with 498
+  extracted transistors in the differentiator, over 8 us at reltol 1e-4 did not finish in
+  30 minutes (CI run of acab9a2). The tone alone now comes from the same copy's ac response
+  at 500 kHz, and the record is one tone period after 1.5 us of settling. The two-period window
+  read the same shift within 0.005 dB at slow_cold (0.142 against 0.145 dB).
+- **The kit's models under ngbehavior=hsa are slow to reach an operating point.** Each ac
+  sweep of the stb bench starts with gmin stepping of several seconds, so the stb bench keeps
+  its kick short (2 us).
 - **Encirclements with P = 0 misjudge the main loop.** At fast_hot the main loop's Nyquist plot
   circles -1 twice counter-clockwise while the closed filter settles after a kick: with the main
   amplifier broken, the passive path from the differentiator through CF and Rx back to the
