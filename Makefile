@@ -97,13 +97,15 @@ mismatch: build
 	$(call record_benches,signoff/citra.toml,ac,$(MISMATCH_CORNERS),--samples 30 --seed $(MISMATCH_SEED),mismatch/ac)
 	grep "^ac .*mismatch" build/mismatch/ac.log
 
-# Each block's shortest bench, and the ac and stb benches, at the crossings of design/crossings.toml
+# Each block's bench on the schematics, and the ac and stb benches with the differentiator
+# extracted, at the crossings of design/crossings.toml
 CROSSINGS := fast_hot_low_supply slow_cold_high_supply slow_devices_low_rc fast_devices_high_rc
-CROSSING_BENCHES := bias_block amp_main amp_feedback differentiator ac stb
+CROSSING_BLOCKS := bias_block amp_main amp_feedback differentiator
 crossings: build
 	mkdir -p build/crossings
-	$(call record_benches,design/crossings.toml,$(CROSSING_BENCHES),$(CROSSINGS),,crossings/all)
-	grep "^[a-z_]* [a-z_]*: \|^row" build/crossings/all.log
+	$(call record_benches,design/crossings.toml,$(CROSSING_BLOCKS),$(CROSSINGS),--schematic,crossings/blocks)
+	$(call record_benches,design/crossings.toml,ac stb,$(CROSSINGS),,crossings/filter)
+	grep -h "^[a-z_]* [a-z_]*: \|^row" build/crossings/blocks.log build/crossings/filter.log
 
 clean:
 	rm -rf build spec

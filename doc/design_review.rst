@@ -215,7 +215,7 @@ amp_feedback) at the corners named.
        100 MHz that the active path asks for in its real loads.
      - serious
      - Both amplifiers now have class AB output stages: the main amplifier reaches about
-       150 MHz in its load at 3.7 mA, the feedback amplifier @FBGBW@ at 2.7 mA, without the 20 pF
+       150 MHz in its load at 3.7 mA, the feedback amplifier about 106 MHz at 2.7 mA (amp_feedback, typical, schematic), without the 20 pF
        damping capacitors. The network was retuned on the transistor benches at all five
        corners. The stopband row is a stretch row of the project.
      - rejection (ac) at every corner; stopband (ac, stretch)
@@ -224,7 +224,9 @@ amp_feedback) at the corners named.
        (sigma 0.9 dB), so a corner near 20.5 dB fails on a bad sample.
      - serious
      - `make mismatch` runs 30 samples of the ac bench at typical and at slow_hot, with the
-       differentiator extracted; doc/mismatch.md records the spread. @MISMATCH@
+       differentiator extracted; doc/mismatch.md records the spread. At slow_hot the 30 samples
+       span 20.38 to 21.16 dB (sigma 0.19 dB), so the nominal less three sigma is 20.2 dB
+       (make mismatch at daa0447).
      - make mismatch (doc/mismatch.md)
    * - 23
      - The differentiator's X node sat at 300 to 540 ohm against 1/(omega C_M) of about 1.1 kohm
@@ -273,7 +275,8 @@ amp_feedback) at the corners named.
      - Bandwidth: the kit's RC product spans more than the window, and the filter has no trim.
      - moderate
      - Third attempt: f3 centred geometrically between slow_hot and fast_cold on the transistor
-       benches. @BW@ The row stays open in signoff/pending with the figures of all three
+       benches. It gives 1.55 MHz at slow_hot, 2.00 MHz at typical and 2.67 MHz at
+       fast_cold with the differentiator extracted (ac, at daa0447). The row stays open in signoff/pending with the figures of all three
        attempts and the analysis of the RC spread (design notes, Filter network).
      - bandwidth (ac), signoff/pending
    * - 29
@@ -290,8 +293,14 @@ amp_feedback) at the corners named.
        The blocker bench at fast_cold reads 2.08 dB of tone shift against 1 dB, and took
        11.5 minutes.
      - serious
-     - @R29FIX@
-     - blocker_desensitisation (blocker) at every corner; @R29COV@
+     - Not fixed. Loading q with 1.2 kohm and 1.7 pF to vss removed the ringing in the cell, but
+       in the filter at fast_cold it took the boost loop from 63 to 24 degrees and the outer
+       loop's gain margin from 6.8 to 2.2 dB. 1 kohm of source degeneration on every helper and
+       PMOS mirror device held the cell quiet at 150 uA a side but not at 225 uA, and 2 kohm ran
+       out of headroom. The blocker bench, at its 2 ns step, reads 0.20 dB at fast_cold and does
+       not resolve the ringing.
+     - blocker_desensitisation (blocker) at every corner; signoff/pending
+       (differentiator_ringing)
    * - 30
      - At acab9a2 the amp_feedback and amp_main benches hang a differentiator directly on the
        biquad's outputs, with no R_iso, and the differentiator bench drives the cell from 50 ohm.
@@ -299,7 +308,9 @@ amp_feedback) at the corners named.
        own-loop margins, its kick and its loop gain at 6 MHz, and the main amplifier's load, come
        from a filter that is not the one built. Worked by reading the decks.
      - moderate
-     - The amplifier benches load every differentiator through citra_isolation. @R30FIX@
+     - The amplifier benches load every differentiator through citra_isolation.
+       The differentiator bench keeps its 50 ohm source, and the boost loop's margin in the
+       filter's own source is read by the stb bench: 47.7 degrees at slow_cold.
      - amp_main, amp_feedback and differentiator block benches; the stb rows (filter_loops.sp
        has the same cell)
    * - 31
@@ -313,7 +324,10 @@ amp_feedback) at the corners named.
        the same ac runs the bandwidth is 1.51 MHz at slow_hot and 2.61 MHz at fast_cold (finding
        9).
      - moderate
-     - @R31FIX@
+     - The feedback amplifier keeps 7.5 pF, and the outer loop's gain margin comes from Rcx
+       (175 ohm) instead. The filter gives 20.8 dB of rejection at slow_hot and 5.6 dB of gain
+       margin at fast_hot (ac and stb, at daa0447). No setting of Cc, Rcx or the isolation
+       resistors found held 21 dB and 6 dB together, so both stand in signoff/pending.
      - rejection (ac) at every corner; feedback_loop_phase_margin and loop_gain_margin (stb)
    * - 32
      - Well below the 0.94 MHz corner of Rgp and Cc the PMOS mirror's gates rest on the bias

@@ -56,19 +56,30 @@ that showed them.
   geometrically between slow_hot and fast_cold. Rejection and the biquad's own loop trade
   directly: the own loop crosses near 2.2 MHz, where the feedback amplifier adds almost no phase,
   so its margin is set by the Q of the network's complex poles, and every degree above 45 costs
-  notch depth. @NETWORK@
+  notch depth. The network now has CF = 182 pF, Rx = 701 ohm, Cx = 95.1 pF with Rcx =
+  175 ohm, 342 ohm in each arm of the T network with C1 = 378 pF between the midpoints, and
+  C2 = 10.8 pF, beside C_M = 30 pF and N = 2. With the differentiator extracted it gives 20.8 dB
+  of rejection at slow_hot and 21.7 dB at typical, and the biquad's own loop keeps 49.2 degrees
+  or more (ac and stb, five corners, at daa0447). The stopband from 6 to 30 MHz stays at 13.3
+  to 18.3 dB, short of the 20 dB stretch row, because the amplifiers run out above 20 MHz.
 - **The filter rang near 59 MHz with the differentiator on the biquad's outputs.** The boost
   loop leans on the impedance that drives C_M, and the class AB outputs are low there. A
   res_high_po of about 100 ohm in each line (citra_isolation) removed the ringing (stb kick,
   typical). 50 ohm was too little, and 200 ohm cost the boost loop its margin at slow_cold.
   The resistors cost 0.2 to 0.3 dB of rejection.
-- **Outer loop gain margin near 35 MHz.** The loop through the biquad, the differentiator and
-  the main amplifier crossed -180 degrees near 33 MHz with too little margin, because Cx and C2
-  form a capacitive divider that keeps the biquad's gain up above its band. 50 ohm in series
-  with Cx (Rcx) ends that divider above about 30 MHz. The feedback amplifier's Miller capacitor
-  sets the same trade: with the network as it stood, 7.5 pF gave 22.2 dB of rejection at the
-  worst corner and 4.4 dB of gain margin at fast_hot, 10 pF gave 20.6 dB and 6.3 dB (ac and the
-  loop deck, five corners, schematic). @CCFB@
+- **Outer loop gain margin near 35 MHz.** The loop through the biquad, the differentiator and the
+  main amplifier crossed -180 degrees near 33 MHz with too little margin, because Cx and C2 form a
+  capacitive divider that keeps the biquad's gain up above its band. A resistor in series with Cx
+  (Rcx) ends that divider, first 54 ohm above about 30 MHz. The feedback amplifier's Miller
+  capacitor sets the same trade: with the network as it stood, 7.5 pF gave 22.2 dB of rejection at
+  the worst corner and 4.4 dB of gain margin at fast_hot, 10 pF gave 20.6 dB and 6.3 dB (ac and
+  the loop deck, five corners, schematic). Larger isolation resistors divide the outer loop's
+  drive into C_M near 33 MHz (200 ohm gave 6.6 dB with 7.5 pF), but the boost loop then fell to 16
+  degrees at slow_cold (stb, extracted), and an 8 pF bypass across them did not bring it back
+  (19.5 degrees), because the boost loop also crosses over in that band. The cell keeps 7.5 pF and
+  108 ohm, and Rcx went to 175 ohm (above about 10 MHz). Every dB of gain margin bought with Rcx
+  or with the Miller capacitor cost about a dB of rejection at slow_hot, and rejection keeps its
+  margin for mismatch (doc/mismatch.md), so the outer loop is left at 5.6 dB at fast_hot.
 - **Bandwidth window, three attempts.** The RC product of the kit, taken as RF (res_high_po,
   2.85 by 3.13 um) times a 100 um square cap_mim_m3_1 in design/rc_spread.sp, is 10.02 ns at
   typical, 12.99 ns at slow_hot, 12.39 ns at slow_cold, 7.50 ns at fast_cold and 7.86 ns at
@@ -80,7 +91,9 @@ that showed them.
   centred the ideal network at 2.05 MHz, and the real amplifiers pulled typical down to
   1.50 MHz, so slow_hot fell to 1.2 MHz (ac). Attempt 2 centred f3 geometrically on the
   transistor benches: 1.54 MHz at slow_hot, 2.00 at typical and 2.70 at fast_cold (CI run of
-  be51312). Attempt 3, with the faster amplifiers and the extracted differentiator: @BW3@
+  be51312). Attempt 3, with the faster amplifiers and the extracted differentiator, gives
+  1.55 MHz at slow_hot, 2.00 MHz at typical and 2.67 MHz at fast_cold (ac, at daa0447),
+  missing by 3.4% and 2.8%. The row stays open.
 - **The biquad's own loop near 300 MHz (first cut).** With C_M at 24.6 pF as its only load,
   the first cut's feedback amplifier peaked near 300 MHz, and the biquad's own loop came within
   1.4 dB of oscillating at slow_cold. 20 pF MIMs from each output to vss brought it to
@@ -115,13 +128,14 @@ that showed them.
   the AC margins did not. That cell settled on 18 pF with Rz near 370 ohm. The class AB cell
   keeps Rz near 100 ohm, because larger values peak with the first-stage output capacitance
   near 300 MHz and cost the biquad's loop its gain margin there.
-- **Class A output stages were too slow for the active path.** The first cut's amplifiers
-  reached about 30 MHz (main) and 57 MHz (feedback) in their loads. Both now drive the output
-  PMOS too: its gate follows the first-stage output through a MIM capacitor and takes its DC
-  from a bias diode of its own length through a large poly resistor, shorted during cm_rst. The
-  main amplifier reaches about 150 MHz with 36 mS of output transconductance at 3.7 mA, with a
-  2.7 mm input pair at L = 0.35 um and 5.9 pF of Miller capacitance (amp_main, typical); the
-  feedback amplifier runs at 2.7 mA with no output damping capacitors.
+- **Class A output stages were too slow for the active path.** The first cut's amplifiers reached
+  about 30 MHz (main) and 57 MHz (feedback) in their loads. Both now drive the output PMOS too:
+  its gate follows the first-stage output through a MIM capacitor and takes its DC from a bias
+  diode of its own length through a large poly resistor, shorted during cm_rst. The main amplifier
+  reaches about 150 MHz with 36 mS of output transconductance at 3.7 mA, with a 2.7 mm input pair
+  at L = 0.35 um and 5.9 pF of Miller capacitance (amp_main, typical, schematic, at daa0447); the
+  feedback amplifier reaches about 106 MHz at 2.7 mA with no output damping capacitors
+  (amp_feedback, typical, schematic, at daa0447).
 - **The feedback amplifier's CM pole fell into its CM loop.** With the CMFB diodes equal to the
   loads, the gcm node's pole sat near the common-mode crossover of the faster amplifier. The
   diodes are now a quarter of the loads, and the error pair doubled to 800 um for its tail
@@ -156,7 +170,16 @@ that showed them.
   error at 6 MHz grew past 10% at some corners, so the slow path to the NMOS mirror was made
   stronger. The cell's schematic follows the layout (unit MIMs, finger counts, L of 0.35 um for
   the switches) and carries no wire loads of its own.
-@DIFFBLK@
+- **The boost loop rings under the blocker (open).** At a blocker peak the PMOS or helper
+  mirror carries about 150 uA, its gm rises five to ten times, and the fast path rang near
+  370 MHz (1.8 V peak to peak at q at fast_cold, the cell alone through the isolation resistors
+  at a 0.05 ns step). Loading q with 1.2 kohm in series with 1.7 pF to vss removed the ringing
+  in the cell up to 225 uA a side at fast_cold and typical, but in the filter at fast_cold the
+  boost loop's margin fell from 63 to 24 degrees and the outer loop's gain margin from 6.8 to
+  2.2 dB, so the network was dropped. 1 kohm of source degeneration on every helper and PMOS
+  mirror device held the cell quiet at 150 uA a side but not at 225 uA (460 MHz, 0.7 V peak to
+  peak at q), and 2 kohm cost the mirrors their headroom. The blocker bench's 2 ns step does
+  not resolve this ringing, and the item stays open in signoff/pending.
 
 ## Sequencer
 
@@ -181,6 +204,11 @@ that showed them.
   30 minutes (CI run of acab9a2). The tone alone now comes from the same copy's ac response
   at 500 kHz, and the record is one tone period after 1.5 us of settling. The two-period window
   read the same shift within 0.005 dB at slow_cold (0.142 against 0.145 dB).
+- **Block benches slowed by the extracted differentiator.** The amplifier benches hang two or
+  three differentiators on the amplifier under test, and each extracted copy carries 498
+  transistors finger by finger, so amp_main and amp_feedback ran past 20 minutes at typical
+  beside other work. `make crossings` runs the block benches on the schematics and the ac and
+  stb benches with the differentiator extracted.
 - **The kit's models under ngbehavior=hsa are slow to reach an operating point.** Each ac
   sweep of the stb bench starts with gmin stepping of several seconds, so the stb bench keeps
   its kick short (2 us).
