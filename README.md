@@ -32,38 +32,45 @@ slow_cold) and the boost loop's ringing under a blocker-level drive.
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit be51312
-(`.ci/run` on a clean clone, SIGNOFF OPEN). Every figure comes from the schematic: no block is
-drawn yet, so rows that name the extracted core are held to the schematic for now. The worst
-corner is named in each row, and the open rows stand in signoff/pending with their reasons.
+The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit 01711e3
+(`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN). Every filter bench simulates the
+differentiator's extracted netlist with the other cells from their schematics, which signoff
+reports as "on the schematic". The worst corner is named in each row, and the open rows stand
+in signoff/pending with their reasons. The differentiator's own row (signoff/vi_diff.toml, the
+transadmittance error at 6 MHz on its extracted netlist) is met in the same run, at 2.7 to 9.0%
+against 10% with the worst at slow_hot, and that configuration ends SIGNOFF PASS with Magic and
+KLayout DRC, LVS and its planted layout fault. The drawn cell covers 104,280 um2
+(doc/citra_vi_diff.png).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| -3 dB bandwidth of the differential transimpedance, core extracted | at least 1.6, at most 2.6 | 2.6987 | MHz | fast_cold | 1.5435 | 2.6987 | missed on the schematic |
-| transimpedance at 100 kHz over that at 6 MHz, core extracted | at least 20 | 17.875 | dB | slow_hot | 17.875 | 30.16 | missed on the schematic |
-| rejection at 6 MHz, stretch goal | at least 26 | 23.524 | dB | typical | 23.524 | 23.524 | missed on the schematic (stretch) |
-| largest differential input impedance from 1 kHz to 6 MHz, stretch goal | at most 40 | 62.438 | ohm | slow_hot | 44.348 | 62.438 | missed on the schematic (stretch) |
-| change of a 10 uA 500 kHz tone's output with a 300 uA-peak 6 MHz blocker beside it | at most 1 | 0.095065 | dB | fast_hot | 0.013338 | 0.095065 | met on the schematic |
-| input-referred differential current noise at 1 MHz, from .noise | at most 10 | 7.4274 | pA/rtHz | slow_hot | 7.1122 | 7.4274 | met on the schematic |
-| differential transimpedance of a 500 kHz tone after wake-up, whole circuit with its sequencer | at least 59.5, at most 60.5 | 59.728 | dBohm | typical | 59.728 | 59.728 | met on the schematic |
-| differential transimpedance of a 500 kHz tone after wake-up, at every corner | at least 57.5, at most 62.5 | 58.35 | dBohm | fast_cold | 58.35 | 60.849 | met on the schematic |
-| power-down release to ready | at most 3 | 2.3136 | us | slow_cold | 2.3131 | 2.3136 | met on the schematic |
-| output common mode at ready, distance from its final value | at most 10 | 0.052735 | mV | slow_hot | 0.0003806 | 0.052735 | met on the schematic |
-| supply current in power-down with the 32 MHz clock running, sequencer as transistors, from a transient | at most 5 | 0.61293 | uA | fast_hot | 0.19658 | 0.61293 | met on the schematic |
-| supply power while filtering the tone | at most 17 | 11.055 | mW | typical | 11.055 | 11.055 | met on the schematic |
-| phase margin of the main amplifier's differential loop in the whole filter | at least 45 | 66.989 | deg | fast_cold | 66.989 | 84.295 | met on the schematic |
-| phase margin of the feedback amplifier in the biquad and of the loop through the V-I differentiator, the worse of the two | at least 45 | 50.859 | deg | slow_cold | 50.859 | 52.463 | met on the schematic |
-| phase margin of the main amplifier's common-mode loop | at least 45 | 54.392 | deg | fast_hot | 54.392 | 68.024 | met on the schematic |
-| phase margin of the feedback amplifier's common-mode loop | at least 45 | 53.986 | deg | fast_hot | 53.986 | 65.122 | met on the schematic |
-| phase margin of the V-I differentiator's gain-boost loop | at least 45 | 45.969 | deg | fast_cold | 45.969 | 55.056 | met on the schematic |
-| largest error of a bias branch current 2 us after a 1 us supply ramp, against its settled value | at most 5 | 0.042235 | pct | slow_cold | 5.6676e-05 | 0.042235 | met on the schematic |
-| differential output offset with no input, no trim, fixed-seed mismatch | at least -20, at most 20 | -3.1317 | mV | typical, 3sigma of 30 samples | -3.1317 | 2.9566 | met on the schematic |
-| 6 MHz rejection of the Verilog-A model against the transistors at the same corner | at most 1.5 |  | dB |  |  |  | not measured |
-| failed checks of the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| output bits unknown after reset, in Icarus Verilog | at most 0 |  |  |  |  |  | not measured |
-| violations after routing in the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated from |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| -3 dB bandwidth of the differential transimpedance, core extracted | at least 1.6, at most 2.6 | 2.6717 | MHz | fast_cold | 1.5454 | 2.6717 | missed on the schematic | whole filter, differentiator extracted, other cells schematic |
+| transimpedance at 100 kHz over that at 6 MHz, core extracted | at least 20 | 20.769 | dB | slow_hot | 20.769 | 26.743 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| rejection at 6 MHz, stretch goal | at least 26 | 21.653 | dB | typical | 21.653 | 21.653 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
+| largest differential input impedance from 1 kHz to 6 MHz, stretch goal | at most 40 | 11.134 | ohm | slow_hot | 7.6083 | 11.134 | met on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
+| change of a 10 uA 500 kHz tone's output with a 300 uA-peak 6 MHz blocker beside it | at most 1 | 0.18124 | dB | fast_cold | 0.0068791 | 0.18124 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| input-referred differential current noise at 1 MHz, from .noise | at most 10 | 8.3749 | pA/rtHz | slow_hot | 7.4539 | 8.3749 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| differential transimpedance of a 500 kHz tone after wake-up, whole circuit with its sequencer | at least 59.5, at most 60.5 | 59.848 | dBohm | typical | 59.848 | 59.848 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| differential transimpedance of a 500 kHz tone after wake-up, at every corner | at least 57.5, at most 62.5 | 58.419 | dBohm | fast_cold | 58.419 | 61.048 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| power-down release to ready | at most 3 | 2.3136 | us | slow_cold | 2.3131 | 2.3136 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| output common mode at ready, distance from its final value | at most 10 | 0.37492 | mV | slow_hot | 0.002386 | 0.37492 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| supply current in power-down with the 32 MHz clock running, sequencer as transistors, from a transient | at most 5 | 0.59774 | uA | fast_hot | 0.20632 | 0.59774 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| supply power while filtering the tone | at most 17 | 14.042 | mW | typical | 14.042 | 14.042 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the main amplifier's differential loop in the whole filter | at least 45 | 58.193 | deg | fast_cold | 58.193 | 73.781 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the feedback amplifier in the biquad and of the loop through the V-I differentiator, the worse of the two | at least 45 | 49.237 | deg | fast_hot | 49.237 | 50.38 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the main amplifier's common-mode loop | at least 45 | 57.104 | deg | slow_cold | 57.104 | 63.668 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the feedback amplifier's common-mode loop | at least 45 | 66.237 | deg | fast_hot | 66.237 | 70.704 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the V-I differentiator's gain-boost loop | at least 45 | 47.717 | deg | slow_cold | 47.717 | 79.836 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| largest error of a bias branch current 2 us after a 1 us supply ramp, against its settled value | at most 5 | 0.75516 | pct | slow_hot | 0.096791 | 0.75516 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| differential output offset with no input, no trim, fixed-seed mismatch | at least -20, at most 20 | -3.1411 | mV | typical, 3sigma of 30 samples | -3.1411 | 2.6041 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| 6 MHz rejection of the Verilog-A model against the transistors at the same corner | at most 1.5 |  | dB |  |  |  | not measured | not built yet |
+| failed checks of the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured | not built yet |
+| output bits unknown after reset, in Icarus Verilog | at most 0 |  |  |  |  |  | not measured | not built yet |
+| violations after routing in the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 |  |  |  |  |  | not measured | not built yet |
+| worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built yet |
+| worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built yet |
+| least attenuation against 100 kHz anywhere from 6 to 30 MHz, a stretch row of the project | at least 20 | 13.26 | dB | fast_hot | 13.26 | 18.287 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
+| gain margin of the worst of the filter's six loops, a row of the project | at least 6 | 5.584 | dB | fast_hot | 5.584 | 7.2101 | missed on the schematic | whole filter, differentiator extracted, other cells schematic |
 
 ## Use
 
@@ -80,8 +87,9 @@ below must be on the PATH.
 | `make layout-png` | the picture of the differentiator's layout in doc/ |
 
 `make check` is what CI runs (`.ci/run`, which installs the Python packages first). It takes
-about @CITIME@ minutes on 8 cores. The verdict is the last line of `signoff run`, and the
-pending list is printed after it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+about 39 minutes on 8 cores (the CI run of 01711e3), most of it in the system and blocker
+benches and the differentiator's block bench. The verdict is the last line of `signoff run`, and
+the pending list is printed after it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending with its reason. The results table of the
 filter is written to build/signoff/citra/spec/table.md.
 

@@ -4,7 +4,7 @@ The five sign-off corners pair slow devices with high passives and the low suppl
 devices with low passives and the high supply. The specification's ranges also allow the
 pairings below, which `make crossings` runs from design/crossings.toml: each block's bench on
 the schematics, and the ac and stb benches with the differentiator extracted. The figures are
-from that run at commit daa0447 (build/crossings/blocks.log and build/crossings/filter.log).
+from that run on the circuits of commit daa0447 (the run folders under build/signoff/crossings/).
 
 | Crossing | Devices | Supply | Temperature | Passives |
 |---|---|---|---|---|
