@@ -224,10 +224,10 @@ amp_feedback) at the corners named.
        (sigma 0.9 dB), so a corner near 20.5 dB fails on a bad sample.
      - serious
      - `make mismatch` runs 30 samples of the ac bench at typical and at slow_hot, with the
-       differentiator extracted; doc/mismatch.md records the spread. At slow_hot the 30 samples
-       span 20.38 to 21.16 dB (sigma 0.19 dB), so the nominal less three sigma is 20.2 dB
-       (make mismatch at daa0447).
-     - make mismatch (doc/mismatch.md)
+       differentiator extracted, and the note Mismatch of the 6 MHz rejection records the
+       spread. At slow_hot the 30 samples span 20.38 to 21.16 dB (sigma 0.19 dB), so the
+       nominal less three sigma is 20.2 dB (make mismatch at daa0447).
+     - make mismatch (Mismatch of the 6 MHz rejection)
    * - 23
      - The differentiator's X node sat at 300 to 540 ohm against 1/(omega C_M) of about 1.1 kohm
        at 6 MHz, so its output current was tens of percent off at the blocker, and the boost

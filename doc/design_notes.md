@@ -79,7 +79,8 @@ that showed them.
   (19.5 degrees), because the boost loop also crosses over in that band. The cell keeps 7.5 pF and
   108 ohm, and Rcx went to 175 ohm (above about 10 MHz). Every dB of gain margin bought with Rcx
   or with the Miller capacitor cost about a dB of rejection at slow_hot, and rejection keeps its
-  margin for mismatch (doc/mismatch.md), so the outer loop is left at 5.6 dB at fast_hot.
+  margin for mismatch (Mismatch of the 6 MHz rejection), so the outer loop is left at 5.6 dB at
+  fast_hot.
 - **Bandwidth window, three attempts.** The RC product of the kit, taken as RF (res_high_po,
   2.85 by 3.13 um) times a 100 um square cap_mim_m3_1 in design/rc_spread.sp, is 10.02 ns at
   typical, 12.99 ns at slow_hot, 12.39 ns at slow_cold, 7.50 ns at fast_cold and 7.86 ns at
