@@ -28,7 +28,8 @@ from measure.loop import gain_margin_db, margin, middlebrook  # noqa: E402
 from measure.waves import complex_column, figure, read_table, run_dir  # noqa: E402
 
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
-COPIED = ("cells", "benches", "design", "measure", "signoff", "build/stb", "build/seq", "build/extracted", "build/layout")
+COPIED = ("Makefile", "mk", "cells", "benches", "design", "measure", "signoff", "build/stb", "build/seq", "build/extracted",
+          "build/layout")
 WINDOW = (1.6, 2.6)
 
 
@@ -38,8 +39,10 @@ def scratch_copy(root, folder):
     folder.mkdir(parents=True)
     for name in COPIED:
         source = root / name
-        if source.exists():
+        if source.is_dir():
             shutil.copytree(source, folder / name)
+        elif source.exists():
+            shutil.copy2(source, folder / name)
     return folder
 
 
@@ -162,9 +165,7 @@ def main():
         values.update({k: math.exp(v) for k, v in zip(keys, logs)})
         network.write(values, folder)
         if "Ccfb" in keys:
-            split = subprocess.run([sys.executable, "benches/break_loop.py", "cells/citra_ota_fb.spice", "citra_ota_fb",
-                                    "sense", "XMe_s", "--name", "citra_ota_fb_cm"], cwd=folder, capture_output=True, text=True, check=True)
-            (folder / "build/stb/citra_ota_fb_cm.spice").write_text(split.stdout)
+            subprocess.run(["make", "build/stb/citra_ota_fb_cm.spice"], cwd=folder, capture_output=True, check=True)
         figures = run_benches(folder)
         result = score(figures, arguments.f3)
         summary = " ".join(f"{c[:6]} {f['bw_mhz']:.2f}/{f['rejection_db']:.1f}/{f['stopband_db']:.1f}"

@@ -214,10 +214,10 @@ amp_feedback) at the corners named.
        amplifier reached about 30 MHz and the feedback amplifier 57 MHz, against about 140 and
        100 MHz that the active path asks for in its real loads.
      - serious
-     - Both amplifiers now have class AB output stages: the main amplifier reaches about
-       150 MHz in its load at 3.7 mA, the feedback amplifier about 106 MHz at 2.7 mA (amp_feedback, typical, schematic), without the 20 pF
-       damping capacitors. The network was retuned on the transistor benches at all five
-       corners. The stopband row is a stretch row of the project.
+     - Both amplifiers now have class AB output stages: the main amplifier reaches about 150 MHz in
+       its load at 3.7 mA, the feedback amplifier about 106 MHz at 2.7 mA without the 20 pF damping
+       capacitors (amp_main and amp_feedback, typical, schematic). The network was retuned on the
+       transistor benches at all five corners. The stopband row is a stretch row of the project.
      - rejection (ac) at every corner; stopband (ac, stretch)
    * - 22
      - Rejection moves with mismatch: 22.0 to 25.5 dB over 30 fixed-seed samples at typical
@@ -247,7 +247,8 @@ amp_feedback) at the corners named.
        the fast path's branch (the current in Rq), read by Ohm's law, since the extracted netlist
        gives its devices no stable names. The ramp follows the sequencer's reset, with cm_rst and
        the clamp held. With cm_rst held low instead, the fast path's branch was 15% from its
-       final value 2 us after the ramp at slow_cold.
+       final value 2 us after the ramp at slow_cold (startup, differentiator extracted, in the
+       tree before f3e7ea6).
      - bias_startup (startup)
    * - 25
      - The main loop's gain margin was 3.5 dB at 298 MHz at slow_cold and no row held it.
@@ -275,9 +276,10 @@ amp_feedback) at the corners named.
      - Bandwidth: the kit's RC product spans more than the window, and the filter has no trim.
      - moderate
      - Third attempt: f3 centred geometrically between slow_hot and fast_cold on the transistor
-       benches. It gives 1.55 MHz at slow_hot, 2.00 MHz at typical and 2.67 MHz at
-       fast_cold with the differentiator extracted (ac, at daa0447). The row stays open in signoff/pending with the figures of all three
-       attempts and the analysis of the RC spread (design notes, Filter network).
+       benches. It gives 1.55 MHz at slow_hot, 2.00 MHz at typical and 2.67 MHz at fast_cold with
+       the differentiator extracted (ac, at daa0447). The row stays open in signoff/pending with
+       the figures of all three attempts and the analysis of the RC spread (design notes, Filter
+       network).
      - bandwidth (ac), signoff/pending
    * - 29
      - The boost loop oscillates under the 300 uA blocker. At the blocker's peaks the short NMOS
@@ -297,8 +299,9 @@ amp_feedback) at the corners named.
        in the filter at fast_cold it took the boost loop from 63 to 24 degrees and the outer
        loop's gain margin from 6.8 to 2.2 dB. 1 kohm of source degeneration on every helper and
        PMOS mirror device held the cell quiet at 150 uA a side but not at 225 uA, and 2 kohm ran
-       out of headroom. The blocker bench, at its 2 ns step, reads 0.20 dB at fast_cold and does
-       not resolve the ringing.
+       out of headroom. The blocker bench, at its 2 ns step, read 2.08 dB at fast_cold with the
+       earlier network and reads 0.18 dB now (CI run of 01711e3), so it neither shows nor rules
+       out the ringing.
      - blocker_desensitisation (blocker) at every corner; signoff/pending
        (differentiator_ringing)
    * - 30
@@ -353,26 +356,37 @@ amp_feedback) at the corners named.
      - The design notes record each failure and its fix, signoff/pending gives the figures of
        this tree, and the README's table is refreshed from the CI run of this change.
      - README results table
+   * - 34
+     - Found in a last reading of the CI run of 01711e3: when cm_rst falls, the filter's supply
+       current jumps from 8.2 to 42.7 mA at slow_hot and from 10.2 to 24.2 mA at fast_hot, and
+       decays over about 10 us. In the system bench's wake-up it is still 21.5 mA 1 us after
+       ready at slow_hot. Typical and the cold corners show none. Read from the start-up and
+       system records, differentiator extracted.
+     - moderate
+     - Not fixed and not traced. The 2 us decay matches a class AB gate's resistor against its
+       coupling capacitor. The signal-path rows are met through it.
+     - nothing gates it yet: the start-up bench prints it as supply_error_pct (319% at
+       slow_hot); signoff/pending (wake_current_surge)
 
-Cases worked in the first two readings that held: tail headroom at slow_cold (67, 58 and 62 mV above Vdsat),
-VOCM wake-up (0.27 us time constant, settled before ready), the 29.5 uA of the bench load on each
-output, the common-mode reset from both rails at all five corners, the closed-loop kick at all
-five corners, the outer and boost loops (70 to 82 degrees), the ideal synthesis and the biquad's
-swing for the blocker (48 to 101 mV).
+Cases worked in the first two readings that held: tail headroom at slow_cold (67, 58 and 62 mV
+above Vdsat), VOCM wake-up (0.27 us time constant, settled before ready), the 29.5 uA of the bench
+load on each output, the common-mode reset from both rails at all five corners, the closed-loop
+kick at all five corners, the outer and boost loops (70 to 82 degrees), the ideal synthesis and
+the biquad's swing for the blocker (48 to 101 mV).
 
-Cases worked in the third reading that held: R_iso adds 1.3 nV/rtHz in series with C_M, about 0.5 pA/rtHz a side at the
-mirror output at 1 MHz, and Rcx adds less than 0.1 pA/rtHz. The noise of Rgp and Rgh moves the
-input and output devices of a mirror alike, so only the current through C_M reaches the output,
-and the noise of Rg and Rab in the amplifiers is divided by the Miller loop to about 0.04 nV/rtHz
-at the input. In the ac bench R_iso costs 0.2 to 0.3 dB of rejection and 0.05 to 0.06 MHz of
-bandwidth, and Rcx 0.1 to 0.2 dB (typical and fast_hot, simulated). The main amplifier's L = 0.18
-um output stage runs at 1.19 mA at typical and 1.43 mA at fast_hot, and the filter draws 7.76 mA
-at typical (operating point, simulated). The common-mode loops keep DC loop gains of 13.7 and 12.3
-with 59.5 and 71.3 degrees at fast_cold (stb). At wake-up the rise of q from 0 V kicks gh about
-0.8 V up, since gh has no reset switch, but it decays with 85 ns well inside the 1.25 us reset and
-moves only the common mode. In power-down q, gh, gn and X go to vss and gp and a to vdd, with no
-path left. The boost loop has no second DC solution, because gp and gh are capacitively coupled
-and a low X lifts a, drops gn and lets X rise again. At slow_cold q rests at 0.83 V with 0.79 V
-across Mpc against 0.16 V of Vdsat, enough for its swing, and a 2% ratio error in the Mh mirror at
-150 uA shifts the outputs by about 1 mV during the blocker. The filter without the blocker stays
-quiet at fast_cold with a 0.05 ns step.
+Cases worked in the third reading that held: R_iso adds 1.3 nV/rtHz in series with C_M, about 0.5
+pA/rtHz a side at the mirror output at 1 MHz, and Rcx adds less than 0.1 pA/rtHz. The noise of Rgp
+and Rgh moves the input and output devices of a mirror alike, so only the current through C_M
+reaches the output, and the noise of Rg and Rab in the amplifiers is divided by the Miller loop to
+about 0.04 nV/rtHz at the input. In the ac bench R_iso costs 0.2 to 0.3 dB of rejection and 0.05
+to 0.06 MHz of bandwidth, and Rcx 0.1 to 0.2 dB (typical and fast_hot, simulated). The main
+amplifier's L = 0.18 um output stage runs at 1.19 mA at typical and 1.43 mA at fast_hot, and the
+filter draws 7.76 mA at typical (operating point, simulated). The common-mode loops keep DC loop
+gains of 13.7 and 12.3 with 59.5 and 71.3 degrees at fast_cold (stb). At wake-up the rise of q
+from 0 V kicks gh about 0.8 V up, since gh has no reset switch, but it decays with 85 ns well
+inside the 1.25 us reset and moves only the common mode. In power-down q, gh, gn and X go to vss
+and gp and a to vdd, with no path left. The boost loop has no second DC solution, because gp and
+gh are capacitively coupled and a low X lifts a, drops gn and lets X rise again. At slow_cold q
+rests at 0.83 V with 0.79 V across Mpc against 0.16 V of Vdsat, enough for its swing, and a 2%
+ratio error in the Mh mirror at 150 uA shifts the outputs by about 1 mV during the blocker. The
+filter without the blocker stays quiet at fast_cold with a 0.05 ns step.

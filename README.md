@@ -6,13 +6,15 @@ the differential current of a passive mixer and turns it into a differential vol
 transimpedance stage whose feedback also holds an active path, a biquad around a feedback
 amplifier driving a V-I differentiator. Together they give a third-order inverse Chebyshev
 response that rejects a 6 MHz blocker. A SystemVerilog sequencer brings the macro out of
-power-down. Two rows are missed by the circuit: the -3 dB bandwidth at slow_hot and fast_cold
-(1.55 and 2.67 MHz against 1.6 to 2.6 MHz, out of reach of the kit's RC spread without trim),
-and the project's 6 dB gain-margin row at fast_hot (5.6 dB). The rows of the Verilog-A model and
-of the sequencer's bench, reset test and flow are open because those parts are not built yet.
-signoff/pending lists each open item with its reason, with three design items beside the rows:
-the 1 dB of rejection margin (0.8 dB at slow_hot), the boost loop's 50 degrees (47.7 at
-slow_cold) and the boost loop's ringing under a blocker-level drive.
+power-down. Two rows are missed by the circuit in the CI run of 01711e3, with the
+differentiator extracted: the -3 dB bandwidth at slow_hot and fast_cold (1.55 and 2.67 MHz
+against 1.6 to 2.6 MHz, out of reach of the kit's RC spread without trim), and the project's
+6 dB gain-margin row at fast_hot (5.6 dB). The rows of the Verilog-A model and of the
+sequencer's bench, reset test and flow are open because those parts are not built yet.
+signoff/pending lists each open item with its reason, with design items beside the rows: the
+1 dB of rejection margin (0.8 dB at slow_hot), the boost loop's 50 degrees (47.7 at slow_cold),
+its ringing under a blocker-level drive, and a supply surge of up to 42.7 mA after the
+common-mode reset at the hot corners.
 
 ```
             +---------------------- RF 500 ohm || CF 182 pF -----------------------+

@@ -141,11 +141,18 @@ that showed them.
   loads, the gcm node's pole sat near the common-mode crossover of the faster amplifier. The
   diodes are now a quarter of the loads, and the error pair doubled to 800 um for its tail
   headroom at slow_cold.
-- **The class AB gates need the reset.** Their DC comes through 25 kohm (feedback) and
-  200 kohm (main) against the coupling capacitors, so without cm_rst the filter's supply
-  current still crept from 6.54 to 6.62 mA between 10 and 12 us after a supply ramp at
-  slow_cold (startup, schematic). cm_rst shorts those resistors, and the sequencer asserts it
-  whenever it raises bias_en, so the start-up bench follows that order.
+- **The class AB gates need the reset.** Their DC comes through 25 kohm (feedback) and 200 kohm
+  (main) against the coupling capacitors, so without cm_rst the filter's supply current still
+  crept from 6.54 to 6.62 mA between 10 and 12 us after a supply ramp at slow_cold (startup,
+  differentiator extracted, in the tree before f3e7ea6). cm_rst shorts those resistors, and the
+  sequencer asserts it whenever it raises bias_en, so the start-up bench follows that order.
+- **A supply surge after the common-mode reset at hot corners (open).** When cm_rst falls, the
+  filter's supply current jumps from 8.2 to 42.7 mA at slow_hot and from 10.2 to 24.2 mA at
+  fast_hot, and decays over about 10 us (startup, and the system bench's wake-up, which reaches
+  34 mA and is still at 21.5 mA 1 us after ready at slow_hot; CI run of 01711e3, differentiator
+  extracted). Typical and the cold corners show no surge. The 2 us decay matches a class AB
+  gate's resistor against its coupling capacitor, but the cause has not been traced. The
+  signal path meets its rows through it, and the item stays open in signoff/pending.
 - **Wide devices.** The continuous models fail beyond W = 1000 um per instance, so large
   devices use m.
 
@@ -171,16 +178,18 @@ that showed them.
   error at 6 MHz grew past 10% at some corners, so the slow path to the NMOS mirror was made
   stronger. The cell's schematic follows the layout (unit MIMs, finger counts, L of 0.35 um for
   the switches) and carries no wire loads of its own.
-- **The boost loop rings under the blocker (open).** At a blocker peak the PMOS or helper
-  mirror carries about 150 uA, its gm rises five to ten times, and the fast path rang near
-  370 MHz (1.8 V peak to peak at q at fast_cold, the cell alone through the isolation resistors
-  at a 0.05 ns step). Loading q with 1.2 kohm in series with 1.7 pF to vss removed the ringing
-  in the cell up to 225 uA a side at fast_cold and typical, but in the filter at fast_cold the
-  boost loop's margin fell from 63 to 24 degrees and the outer loop's gain margin from 6.8 to
-  2.2 dB, so the network was dropped. 1 kohm of source degeneration on every helper and PMOS
-  mirror device held the cell quiet at 150 uA a side but not at 225 uA (460 MHz, 0.7 V peak to
-  peak at q), and 2 kohm cost the mirrors their headroom. The blocker bench's 2 ns step does
-  not resolve this ringing, and the item stays open in signoff/pending.
+- **The boost loop rings under the blocker (open).** At a blocker peak the PMOS or helper mirror
+  carries about 150 uA, its gm rises five to ten times, and the fast path rang near 370 MHz (1.8 V
+  peak to peak at q at fast_cold, the cell's schematic alone through the isolation resistors at a
+  0.05 ns step). Loading q with 1.2 kohm in series with 1.7 pF to vss removed the ringing in the
+  cell up to 225 uA a side at fast_cold and typical, but in the filter at fast_cold (stb,
+  differentiator extracted) the boost loop's margin fell from 63 to 24 degrees and the outer
+  loop's gain margin from 6.8 to 2.2 dB, so the network was dropped. 1 kohm of source degeneration
+  on every helper and PMOS mirror device held the cell quiet at 150 uA a side but not at 225 uA
+  (460 MHz, 0.7 V peak to peak at q), and 2 kohm cost the mirrors their headroom. The blocker
+  bench at its 2 ns step read 2.08 dB at fast_cold with the earlier network and reads 0.18 dB now
+  (CI run of 01711e3), so it neither shows nor rules out the ringing. The item stays open in
+  signoff/pending.
 
 ## Sequencer
 
@@ -201,15 +210,33 @@ that showed them.
   every run failed (CI run of acab9a2). The boost branches are now read through Ra and Rq
   by Ohm's law, which holds in both netlists.
 - **The blocker bench ran out of time at slow_cold.** Two copies of the filter, each with 498
-  extracted transistors in the differentiator, over 8 us at reltol 1e-4 did not finish in
-  30 minutes (CI run of acab9a2). The tone alone now comes from the same copy's ac response
-  at 500 kHz, and the record is one tone period after 1.5 us of settling. The two-period window
-  read the same shift within 0.005 dB at slow_cold (0.142 against 0.145 dB).
+  extracted transistors in the differentiator, over 8 us at reltol 1e-4 did not finish in 30
+  minutes (CI run of acab9a2). The tone alone now comes from the same copy's ac response at 500
+  kHz, and the record is one tone period after 1.5 us of settling. The two-period window read the
+  same shift within 0.005 dB at slow_cold (0.142 against 0.145 dB, blocker, differentiator
+  extracted).
 - **Block benches slowed by the extracted differentiator.** The amplifier benches hang two or
   three differentiators on the amplifier under test, and each extracted copy carries 498
   transistors finger by finger, so amp_main and amp_feedback ran past 20 minutes at typical
   beside other work. `make crossings` runs the block benches on the schematics and the ac and
   stb benches with the differentiator extracted.
+- **The amplifier benches' last transients hang at some corners.** The power-down leakage and
+  common-mode reset transients of amp_main and amp_feedback fell back to a transient operating
+  point after gmin and source stepping failed, and had not ended after 28 minutes at typical and
+  at the two cold crossings at 1.98 V (schematic). Their loop and gain figures print before
+  that. Not mended yet.
+- **The feedback amplifier's bench no longer stands for its loop.** It opens the outer loop by
+  returning the differentiator's outputs to vocm, and with Rcx at 175 ohm the biquad's own loop
+  then reads 4.5 to 15 degrees (crossings, schematic), against 48.7 degrees or more with the
+  outer loop closed in the filter (stb). The break needs the outer loop's return. Not mended
+  yet.
+- **A crossed differentiator is caught at three corners only.** With its outputs crossed, the
+  filter still gives 21.1 dB at fast_hot and 25.2 dB at fast_cold (faults, CI run of 01711e3),
+  because the crossed current moves the notch rather than removing it. A second planted fault,
+  the differentiator's enable and reset pins swapped, removes the active path and gives 8.8 to
+  13.0 dB at every corner.
+- **ngspice's `ac lin 2` gives one point.** The blocker bench's first ac reference wrote a
+  single row, which its measurement rightly refused. It now sweeps by decade from the tone.
 - **The kit's models under ngbehavior=hsa are slow to reach an operating point.** Each ac
   sweep of the stb bench starts with gmin stepping of several seconds, so the stb bench keeps
   its kick short (2 us).
