@@ -40,14 +40,14 @@ XMx1n_off x1n en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * OUTPUT STAGE
 * Class AB: x1 drives the NMOS directly and the PMOS through Cab, so both devices give gm for
-* the same 1.2 mA, 36 mS a side at typical. A feed-forward pair in place of the PMOS drive, as
+* the same current. A feed-forward pair in place of the PMOS drive, as
 * in section 4.3 of "Design of a 20 MHz Transimpedance Low-Pass Filter with an Adapted 3rd Order
 * Inverse Chebyshev Response", gave more gain margin but 27 mS at 4.0 mA and 35% more output
 * impedance, so it was not kept.
-XMo_p outp x1p vss vss sky130_fd_pr__nfet_01v8 w=450 l=0.18 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7 ; 450/0.18 um, short L for its output pole
-XMo_n outn x1n vss vss sky130_fd_pr__nfet_01v8 w=450 l=0.18 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7
-XMsrc_p outp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=450 l=0.18 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7 ; 450/0.18 um, 18:1 of its diode, small gate for Cab to drive
-XMsrc_n outn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=450 l=0.18 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.7
+XMo_p outp x1p vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.18 nf=120 ad=87 as=88.45 pd=634.8 ps=645.4 ; 600/0.18 um, short L for its output pole
+XMo_n outn x1n vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.18 nf=120 ad=87 as=88.45 pd=634.8 ps=645.4
+XMsrc_p outp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=120 ad=87 as=88.45 pd=634.8 ps=645.4 ; 600/0.18 um, 24:1 of its diode, small gate for Cab to drive
+XMsrc_n outn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.18 nf=120 ad=87 as=88.45 pd=634.8 ps=645.4
 
 * CLASS AB BIAS
 * The PMOS diode has the output devices' length and finger width, so it needs its own
@@ -67,12 +67,27 @@ Cab_bot_p x1p vss 0.11p
 Cab_bot_n x1n vss 0.11p
 XRab_p gab gpp vss sky130_fd_pr__res_high_po w=0.35 l=215 ; 200 kohm to the diode voltage
 XRab_n gab gpn vss sky130_fd_pr__res_high_po w=0.35 l=215
-* cm_rst shorts Rab so the gates settle within the reset phase. The gates start above vdd,
+* gsh shorts Rab so the gates settle within the reset phase. The gates start above vdd,
 * kicked up by x1 through Cab as the bias comes up, so the switch is a transmission gate.
-XMab_rst_p gpp cm_rst gab vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMab_rst_n gpn cm_rst gab vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMab_rstb_p gpp rst_b gab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMab_rstb_n gpn rst_b gab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6 um keeps it near 3 kohm with the gates at 0.8 V, about 25 ns against Cab.
+XMab_rst_p gpp gsh gab vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMab_rst_n gpn gsh gab vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMab_rstb_p gpp gsh_b gab vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMab_rstb_n gpn gsh_b gab vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* DELAYED RELEASE OF THE GATE SHORT
+* While cm_rst is high x1 need not sit at its final voltage: the reset current is more than
+* the loads can take at the hot corners, and x1 rose to 1.49 V at slow_hot with the outputs
+* on vss. Released with cm_rst, the gates took x1's fall through Cab, and both output devices
+* conducted up to 18 mA a side, decaying with Rab Cab. gsh holds the short about 0.4 us
+* longer, until x1 has settled, and the gates then start from the diode voltage.
+XMdl_up dly_r cm_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRdl dly_r dly vss sky130_fd_pr__res_high_po w=0.35 l=215 ; 200 kohm
+XCdl dly vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 ; 3 pF, dly crosses the inverter's threshold about 0.4 us after cm_rst falls
+XMdl_dn dly cm_rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges dly at once when cm_rst rises
+XMgsh_p gsh dly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgsh_n gsh dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMgshb_p gsh_b gsh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgshb_n gsh_b gsh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgp_off_p gpp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgp_off_n gpn bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -82,11 +97,11 @@ XMgp_off_n gpn bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * Rz = 0 left 38 deg and 5.7 dB at fast_cold. The first cut's 370 ohm flattened the loop gain
 * until it crossed unity again near 530 MHz.
 XRz_p x1p zp vss sky130_fd_pr__res_high_po w=5.73 l=0.32 ; 91 ohm
-XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=54.5 l=54.5 ; 5.9 pF Miller capacitor
-Cbp_p zp vss 0.09p
+XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=46.6 l=46.6 ; 4.35 pF Miller capacitor
+Cbp_p zp vss 0.065p
 XRz_n x1n zn vss sky130_fd_pr__res_high_po w=5.73 l=0.32
-XCc_n outn zn sky130_fd_pr__cap_mim_m3_1 w=54.5 l=54.5
-Cbp_n zn vss 0.09p
+XCc_n outn zn sky130_fd_pr__cap_mim_m3_1 w=46.6 l=46.6
+Cbp_n zn vss 0.065p
 
 * COMMON-MODE SENSE
 * 20 kohm a side, bypassed so the error-pair gates add no pole near the CM crossover
