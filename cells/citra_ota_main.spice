@@ -92,7 +92,7 @@ XMgp_off_p gpp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMgp_off_n gpn bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
-* 5.9 pF Miller capacitors for 150 MHz at typical. Rz is a few times 1/gm of the output
+* 4.35 pF Miller capacitors for about 210 MHz at typical. Rz is a few times 1/gm of the output
 * stage, so its zero sits near the output pole and the loop gain does not flatten above it.
 * Rz = 0 left 38 deg and 5.7 dB at fast_cold. The first cut's 370 ohm flattened the loop gain
 * until it crossed unity again near 530 MHz.

@@ -328,9 +328,11 @@ amp_feedback) at the corners named.
        9).
      - moderate
      - The feedback amplifier keeps 7.5 pF, and the outer loop's gain margin comes from Rcx
-       (175 ohm) instead. The filter gives 20.8 dB of rejection at slow_hot and 5.6 dB of gain
-       margin at fast_hot (ac and stb, at daa0447). No setting of Cc, Rcx or the isolation
-       resistors found held 21 dB and 6 dB together, so both stand in signoff/pending.
+       (175 ohm) instead. The filter gave 20.8 dB of rejection at slow_hot and 5.6 dB of gain
+       margin at fast_hot (ac and stb, at daa0447), and no setting of Cc, Rcx or the isolation
+       resistors held 21 dB and 6 dB together. A faster main amplifier (600 um output stage,
+       4.35 pF) moved the trade, and with Rcx at 150 ohm the filter gives 21.1 dB and 6.1 dB
+       (ac and stb, CI run of 57e3627).
      - rejection (ac) at every corner; feedback_loop_phase_margin and loop_gain_margin (stb)
    * - 32
      - Well below the 0.94 MHz corner of Rgp and Cc the PMOS mirror's gates rest on the bias
@@ -363,10 +365,35 @@ amp_feedback) at the corners named.
        ready at slow_hot. Typical and the cold corners show none. Read from the start-up and
        system records, differentiator extracted.
      - moderate
-     - Not fixed and not traced. The 2 us decay matches a class AB gate's resistor against its
-       coupling capacitor. The signal-path rows are met through it.
-     - nothing gates it yet: the start-up bench prints it as supply_error_pct (319% at
-       slow_hot); signoff/pending (wake_current_surge)
+     - Traced to the main amplifier: its CMFB cannot sink the 150 uA reset current, x1 sits
+       high through the reset and falls at the release, and Cab carries that step onto the
+       output PMOS gates. The gate short is now released about 0.4 us after cm_rst, once x1
+       has settled (design notes, Amplifiers).
+     - the start-up bench prints it as supply_error_pct, 0.06 to 0.59% in the CI run of
+       57e3627; no row judges it
+   * - 35
+     - Found while tracing row 34: with the differentiator's schematic, the start-up bench's
+       boost loop breaks into a 294 MHz oscillation at the release of cm_rst at slow_cold and
+       fast_cold and holds it (1.5 V peak to peak at q, 55 mV on the outputs, 0.05 ns step).
+       The extracted cell stays quiet at all five corners. Simulated.
+     - serious
+     - Not fixed. Isolation resistors of 85 or 70 ohm end it on the schematic but take the outer
+       loop's gain margin to 5.5 and 5.0 dB at fast_hot, and 5 or 10 pF from the cell's inputs
+       to vss end it at fast_cold only. It is the loop of row 29, whose repair
+       needs the cell and its layout changed.
+     - nothing gates it: the start-up bench's bias figure reads the oscillating branch at two
+       instants; signoff/pending (differentiator_ringing)
+   * - 36
+     - The faster main amplifier (600 um output stage, 4.35 pF) costs the main loop its margin
+       at the corner crossings: 44.2 degrees at slow_devices_low_rc, where it had 56.6, and a
+       gain margin of 5.9 dB at fast_devices_high_rc. The outer loop gains there (5.6 and 5.8
+       dB at the hot crossings, from 5.0 and 5.2). Simulated (make crossings, filter part, at
+       57e3627).
+     - moderate
+     - Not fixed. 4.7 pF holds the main loop at 47.8 degrees at that crossing but leaves the
+       outer loop 5.96 dB at fast_hot, a sign-off corner, and an Rz of 130 ohm took the main
+       loop's gain margin to 2.7 dB at fast_devices_high_rc.
+     - make crossings; signoff/pending (crossing_loop_margins)
 
 Cases worked in the first two readings that held: tail headroom at slow_cold (67, 58 and 62 mV
 above Vdsat), VOCM wake-up (0.27 us time constant, settled before ready), the 29.5 uA of the bench

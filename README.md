@@ -6,15 +6,15 @@ the differential current of a passive mixer and turns it into a differential vol
 transimpedance stage whose feedback also holds an active path, a biquad around a feedback
 amplifier driving a V-I differentiator. Together they give a third-order inverse Chebyshev
 response that rejects a 6 MHz blocker. A SystemVerilog sequencer brings the macro out of
-power-down. Two rows are missed by the circuit in the CI run of 01711e3, with the
-differentiator extracted: the -3 dB bandwidth at slow_hot and fast_cold (1.55 and 2.67 MHz
-against 1.6 to 2.6 MHz, out of reach of the kit's RC spread without trim), and the project's
-6 dB gain-margin row at fast_hot (5.6 dB). The rows of the Verilog-A model and of the
-sequencer's bench, reset test and flow are open because those parts are not built yet.
-signoff/pending lists each open item with its reason, with design items beside the rows: the
-1 dB of rejection margin (0.8 dB at slow_hot), the boost loop's 50 degrees (47.7 at slow_cold),
-its ringing under a blocker-level drive, and a supply surge of up to 42.7 mA after the
-common-mode reset at the hot corners.
+power-down. One row is missed by the circuit in the CI run of 57e3627, with the
+differentiator extracted: the -3 dB bandwidth at slow_hot and fast_cold (1.57 and 2.71 MHz
+against 1.6 to 2.6 MHz, out of reach of the kit's RC spread without trim). The rows of the
+Verilog-A model and of the sequencer's bench, reset test and flow are open because those parts
+are not built yet. signoff/pending lists each open item with its reason, with design items
+beside the rows: the boost loop's 50 degrees (48.1 at slow_cold), its ringing under a
+blocker-level drive, its oscillation after the reset at slow_cold and fast_cold when the
+differentiator is simulated from its schematic, and the main loop's 44.2 degrees at the
+slow_devices_low_rc crossing (Corner crossings).
 
 ```
             +---------------------- RF 500 ohm || CF 182 pF -----------------------+
@@ -34,7 +34,7 @@ common-mode reset at the hot corners.
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit 01711e3
+The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit 57e3627
 (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN). Every filter bench simulates the
 differentiator's extracted netlist with the other cells from their schematics, which signoff
 reports as "on the schematic". The worst corner is named in each row, and the open rows stand
@@ -45,34 +45,34 @@ KLayout DRC, LVS and its planted layout fault. The drawn cell covers 104,280 um2
 (doc/citra_vi_diff.png).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated from |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -3 dB bandwidth of the differential transimpedance, core extracted | at least 1.6, at most 2.6 | 2.6717 | MHz | fast_cold | 1.5454 | 2.6717 | missed on the schematic | whole filter, differentiator extracted, other cells schematic |
-| transimpedance at 100 kHz over that at 6 MHz, core extracted | at least 20 | 20.769 | dB | slow_hot | 20.769 | 26.743 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| rejection at 6 MHz, stretch goal | at least 26 | 21.653 | dB | typical | 21.653 | 21.653 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
-| largest differential input impedance from 1 kHz to 6 MHz, stretch goal | at most 40 | 11.134 | ohm | slow_hot | 7.6083 | 11.134 | met on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
-| change of a 10 uA 500 kHz tone's output with a 300 uA-peak 6 MHz blocker beside it | at most 1 | 0.18124 | dB | fast_cold | 0.0068791 | 0.18124 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| input-referred differential current noise at 1 MHz, from .noise | at most 10 | 8.3749 | pA/rtHz | slow_hot | 7.4539 | 8.3749 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| differential transimpedance of a 500 kHz tone after wake-up, whole circuit with its sequencer | at least 59.5, at most 60.5 | 59.848 | dBohm | typical | 59.848 | 59.848 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| differential transimpedance of a 500 kHz tone after wake-up, at every corner | at least 57.5, at most 62.5 | 58.419 | dBohm | fast_cold | 58.419 | 61.048 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+|---|---|---|---|---|---|---|---| --- |
+| -3 dB bandwidth of the differential transimpedance, core extracted | at least 1.6, at most 2.6 | 2.7055 | MHz | fast_cold | 1.5681 | 2.7055 | missed on the schematic | whole filter, differentiator extracted, other cells schematic |
+| transimpedance at 100 kHz over that at 6 MHz, core extracted | at least 20 | 21.116 | dB | slow_hot | 21.116 | 26.92 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| rejection at 6 MHz, stretch goal | at least 26 | 21.873 | dB | typical | 21.873 | 21.873 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
+| largest differential input impedance from 1 kHz to 6 MHz, stretch goal | at most 40 | 8.2819 | ohm | slow_hot | 5.7136 | 8.2819 | met on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
+| change of a 10 uA 500 kHz tone's output with a 300 uA-peak 6 MHz blocker beside it | at most 1 | 0.26075 | dB | slow_cold | 0.0070251 | 0.26075 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| input-referred differential current noise at 1 MHz, from .noise | at most 10 | 8.3695 | pA/rtHz | slow_hot | 7.4523 | 8.3695 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| differential transimpedance of a 500 kHz tone after wake-up, whole circuit with its sequencer | at least 59.5, at most 60.5 | 59.849 | dBohm | typical | 59.849 | 59.849 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| differential transimpedance of a 500 kHz tone after wake-up, at every corner | at least 57.5, at most 62.5 | 58.419 | dBohm | fast_cold | 58.419 | 61.049 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | power-down release to ready | at most 3 | 2.3136 | us | slow_cold | 2.3131 | 2.3136 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| output common mode at ready, distance from its final value | at most 10 | 0.37492 | mV | slow_hot | 0.002386 | 0.37492 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| supply current in power-down with the 32 MHz clock running, sequencer as transistors, from a transient | at most 5 | 0.59774 | uA | fast_hot | 0.20632 | 0.59774 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| supply power while filtering the tone | at most 17 | 14.042 | mW | typical | 14.042 | 14.042 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the main amplifier's differential loop in the whole filter | at least 45 | 58.193 | deg | fast_cold | 58.193 | 73.781 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the feedback amplifier in the biquad and of the loop through the V-I differentiator, the worse of the two | at least 45 | 49.237 | deg | fast_hot | 49.237 | 50.38 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the main amplifier's common-mode loop | at least 45 | 57.104 | deg | slow_cold | 57.104 | 63.668 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the feedback amplifier's common-mode loop | at least 45 | 66.237 | deg | fast_hot | 66.237 | 70.704 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the V-I differentiator's gain-boost loop | at least 45 | 47.717 | deg | slow_cold | 47.717 | 79.836 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| largest error of a bias branch current 2 us after a 1 us supply ramp, against its settled value | at most 5 | 0.75516 | pct | slow_hot | 0.096791 | 0.75516 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| differential output offset with no input, no trim, fixed-seed mismatch | at least -20, at most 20 | -3.1411 | mV | typical, 3sigma of 30 samples | -3.1411 | 2.6041 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| output common mode at ready, distance from its final value | at most 10 | 0.10375 | mV | slow_hot | 0.00081127 | 0.10375 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| supply current in power-down with the 32 MHz clock running, sequencer as transistors, from a transient | at most 5 | 0.66564 | uA | fast_hot | 0.2067 | 0.66564 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| supply power while filtering the tone | at most 17 | 15.392 | mW | typical | 15.392 | 15.392 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the main amplifier's differential loop in the whole filter | at least 45 | 48.271 | deg | fast_cold | 48.271 | 58.405 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the feedback amplifier in the biquad and of the loop through the V-I differentiator, the worse of the two | at least 45 | 48.141 | deg | fast_hot | 48.141 | 49.319 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the main amplifier's common-mode loop | at least 45 | 49.911 | deg | slow_cold | 49.911 | 58.418 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the feedback amplifier's common-mode loop | at least 45 | 66.305 | deg | fast_hot | 66.305 | 70.836 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the V-I differentiator's gain-boost loop | at least 45 | 48.05 | deg | slow_cold | 48.05 | 78.42 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| largest error of a bias branch current 2 us after a 1 us supply ramp, against its settled value | at most 5 | 0.72527 | pct | slow_hot | 0.030875 | 0.72527 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| differential output offset with no input, no trim, fixed-seed mismatch | at least -20, at most 20 | -2.7893 | mV | typical, 3sigma of 30 samples | -2.7893 | 2.494 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | 6 MHz rejection of the Verilog-A model against the transistors at the same corner | at most 1.5 |  | dB |  |  |  | not measured | not built yet |
 | failed checks of the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured | not built yet |
 | output bits unknown after reset, in Icarus Verilog | at most 0 |  |  |  |  |  | not measured | not built yet |
 | violations after routing in the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 |  |  |  |  |  | not measured | not built yet |
 | worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built yet |
 | worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built yet |
-| least attenuation against 100 kHz anywhere from 6 to 30 MHz, a stretch row of the project | at least 20 | 13.26 | dB | fast_hot | 13.26 | 18.287 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
-| gain margin of the worst of the filter's six loops, a row of the project | at least 6 | 5.584 | dB | fast_hot | 5.584 | 7.2101 | missed on the schematic | whole filter, differentiator extracted, other cells schematic |
+| least attenuation against 100 kHz anywhere from 6 to 30 MHz, a stretch row of the project | at least 20 | 14.213 | dB | fast_hot | 14.213 | 19.042 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
+| gain margin of the worst of the filter's six loops, a row of the project | at least 6 | 6.0706 | dB | fast_hot | 6.0706 | 7.7549 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 
 ## Use
 
@@ -89,7 +89,7 @@ below must be on the PATH.
 | `make layout-png` | the picture of the differentiator's layout in doc/ |
 
 `make check` is what CI runs (`.ci/run`, which installs the Python packages first). It takes
-about 39 minutes on 8 cores (the CI run of 01711e3), most of it in the system and blocker
+about 35 minutes on 8 cores (the CI run of 57e3627), most of it in the system and blocker
 benches and the differentiator's block bench. The verdict is the last line of `signoff run`, and
 the pending list is printed after it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending with its reason. The results table of the

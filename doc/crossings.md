@@ -3,8 +3,10 @@
 The five sign-off corners pair slow devices with high passives and the low supply, and fast
 devices with low passives and the high supply. The specification's ranges also allow the
 pairings below, which `make crossings` runs from design/crossings.toml: each block's bench on
-the schematics, and the ac and stb benches with the differentiator extracted. The figures are
-from that run on the circuits of commit daa0447 (the run folders under build/signoff/crossings/).
+the schematics, and the ac and stb benches with the differentiator extracted. The filter's
+figures are from the ac and stb part of that target run on commit 57e3627, and the blocks'
+figures from the whole target on commit daa0447, before the main amplifier was made faster (the
+run folders under build/signoff/crossings/).
 
 | Crossing | Devices | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -17,24 +19,35 @@ from that run on the circuits of commit daa0447 (the run folders under build/sig
 
 | Figure | fast_hot_low_supply | slow_cold_high_supply | slow_devices_low_rc | fast_devices_high_rc | Row |
 |---|---|---|---|---|---|
-| -3 dB bandwidth (MHz) | 2.47 | 1.66 | 2.49 | 1.64 | 1.6 to 2.6 |
-| rejection at 6 MHz (dB) | 22.0 | 22.5 | 22.0 | 22.5 | at least 20 |
-| stopband, 6 to 30 MHz (dB) | 12.2 | 19.2 | 11.7 | 19.4 | stretch, at least 20 |
-| main loop margin (deg) | 59.2 | 69.7 | 56.6 | 73.4 | at least 45 |
-| feedback loop margin (deg) | 48.8 | 50.9 | 48.7 | 50.9 | at least 45 |
-| boost loop margin (deg) | 64.2 | 42.9 | 60.3 | 41.7 | at least 45 |
-| worst gain margin (dB) | 5.2 | 6.8 | 5.0 | 6.7 | at least 6 |
+| -3 dB bandwidth (MHz) | 2.51 | 1.68 | 2.52 | 1.67 | 1.6 to 2.6 |
+| rejection at 6 MHz (dB) | 22.2 | 22.8 | 22.2 | 22.8 | at least 20 |
+| stopband, 6 to 30 MHz (dB) | 13.3 | 19.8 | 12.9 | 20.1 | stretch, at least 20 |
+| main loop margin (deg) | 46.6 | 59.3 | 44.2 | 62.8 | at least 45 |
+| feedback loop margin (deg) | 47.7 | 49.8 | 47.6 | 49.8 | at least 45 |
+| boost loop margin (deg) | 64.5 | 43.1 | 61.1 | 42.0 | at least 45 |
+| worst gain margin (dB) | 5.8 (outer) | 6.4 (main) | 5.6 (outer) | 5.9 (main) | at least 6 |
 | closed-loop kick settles | yes | yes | yes | yes | |
 
 Rejection holds with 2 dB of margin at every crossing, and the bandwidth falls inside the window
 at all four, because each crossing pairs the passives' corner with the temperature that moves
-the resistors the other way. Two rows are missed. The boost loop falls to 41.7 and 42.9 degrees
-at the two cold crossings at 1.98 V (it keeps 47.7 degrees at slow_cold), and the outer loop's
-gain margin falls to 5.0 and 5.2 dB at the two hot crossings at 1.62 V, as it does at
-fast_hot. Both stand in signoff/pending, beside the same rows at the
-sign-off corners (design notes, Filter network).
+the resistors the other way. Three rows are missed. The boost loop falls to 42.0 and 43.1 degrees
+at the two cold crossings at 1.98 V (it keeps 48.1 degrees at slow_cold). The worst gain margin
+is 5.6 and 5.8 dB in the outer loop at the two hot crossings at 1.62 V, and 5.9 dB in the main
+loop at fast_devices_high_rc. The main loop keeps only 44.2 degrees at slow_devices_low_rc,
+where slow devices at 85 C meet the fast network.
+
+The faster main amplifier moved these figures. With the circuit of daa0447 the outer loop had
+5.0 and 5.2 dB at the hot crossings and the main loop 56.6 degrees or more. With 4.7 pF of Miller
+capacitance in place of 4.35 pF the main loop keeps 47.8 degrees at slow_devices_low_rc, but the
+outer loop's gain margin at fast_hot falls to 5.96 dB, under the row at a sign-off corner, and
+an Rz of 130 ohm took the main loop's gain margin to 2.7 dB at fast_devices_high_rc (ac and stb,
+sign-off corners and crossings, trial copies of 57e3627). The cell keeps 4.35 pF, and the
+crossing misses stand in signoff/pending.
 
 ## Blocks
+
+These figures are from the circuits of daa0447, with the main amplifier's 450 um output stage and
+5.9 pF, and were not run again on 57e3627.
 
 | Figure | fast_hot_low_supply | slow_cold_high_supply | slow_devices_low_rc | fast_devices_high_rc |
 |---|---|---|---|---|
@@ -58,7 +71,7 @@ those runs were stopped and give no leakage or reset figures. The same happened 
 amplifier benches at typical.
 
 The feedback amplifier's bench opens the outer loop by returning the differentiator's outputs to
-vocm through 25 ohm, and with Rcx at 175 ohm the biquad's own loop then keeps only 4.5 to 15
+vocm through 25 ohm, and with Rcx at 175 ohm the biquad's own loop then kept only 4.5 to 15
 degrees. In the filter, with the outer loop closed, the same loop keeps 48.7 degrees or more at
 every corner and crossing (stb). The block bench's break no longer stands for the filter's loop,
 and it stays open in signoff/pending.

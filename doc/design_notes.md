@@ -57,11 +57,11 @@ that showed them.
   directly: the own loop crosses near 2.2 MHz, where the feedback amplifier adds almost no phase,
   so its margin is set by the Q of the network's complex poles, and every degree above 45 costs
   notch depth. The network now has CF = 182 pF, Rx = 701 ohm, Cx = 95.1 pF with Rcx =
-  175 ohm, 342 ohm in each arm of the T network with C1 = 378 pF between the midpoints, and
-  C2 = 10.8 pF, beside C_M = 30 pF and N = 2. With the differentiator extracted it gives 20.8 dB
-  of rejection at slow_hot and 21.7 dB at typical, and the biquad's own loop keeps 49.2 degrees
-  or more (ac and stb, five corners, at daa0447). The stopband from 6 to 30 MHz stays at 13.3
-  to 18.3 dB, short of the 20 dB stretch row, because the amplifiers run out above 20 MHz.
+  150 ohm, 342 ohm in each arm of the T network with C1 = 378 pF between the midpoints, and
+  C2 = 10.8 pF, beside C_M = 30 pF and N = 2. With the differentiator extracted it gives 21.1 dB
+  of rejection at slow_hot and 21.9 dB at typical, and the biquad's own loop keeps 48.1 degrees
+  or more (ac and stb, five corners, CI run of 57e3627). The stopband from 6 to 30 MHz stays at
+  14.2 to 19.0 dB, short of the 20 dB stretch row, because the amplifiers run out above 20 MHz.
 - **The filter rang near 59 MHz with the differentiator on the biquad's outputs.** The boost
   loop leans on the impedance that drives C_M, and the class AB outputs are low there. A
   res_high_po of about 100 ohm in each line (citra_isolation) removed the ringing (stb kick,
@@ -76,10 +76,18 @@ that showed them.
   the loop deck, five corners, schematic). Larger isolation resistors divide the outer loop's
   drive into C_M near 33 MHz (200 ohm gave 6.6 dB with 7.5 pF), but the boost loop then fell to 16
   degrees at slow_cold (stb, extracted), and an 8 pF bypass across them did not bring it back
-  (19.5 degrees), because the boost loop also crosses over in that band. The cell keeps 7.5 pF and
-  108 ohm, and Rcx went to 175 ohm (above about 10 MHz). Every dB of gain margin bought with Rcx
-  or with the Miller capacitor cost about a dB of rejection at slow_hot, and rejection keeps its
-  margin for mismatch (Mismatch of the 6 MHz rejection), so the outer loop is left at 5.6 dB at
+  (19.5 degrees), because the boost loop also crosses over in that band. With Rcx at 175 ohm the
+  filter held 20.8 dB at slow_hot and 5.6 dB at fast_hot (CI run of 01711e3), and every dB of gain
+  margin bought with Rcx or the Miller capacitor cost about a dB of rejection.
+- **The main amplifier's speed sets that trade.** A faster main amplifier lowers the outer loop's
+  phase near 33 MHz without touching the network at 6 MHz. On the loop deck at five corners
+  (schematic), 4.7 pF of Miller capacitance in place of 5.9 pF gave 0.4 dB more gain margin at
+  fast_hot and the same rejection, and an output stage of 600 um in place of 450 um added another
+  0.3 dB. At 4.0 pF the main loop fell to 45 degrees at fast_cold. The cell now has the 600 um
+  output stage and 4.35 pF, and Rcx went back to 150 ohm. With the differentiator extracted the
+  filter gives 21.1 dB of rejection at slow_hot and 6.1 dB of gain margin at fast_hot (ac and
+  stb, CI run of 57e3627). The main loop pays for it at the corner crossings, with 44.2 degrees
+  at slow_devices_low_rc (Corner crossings), and 4.7 pF, which holds it, leaves 5.96 dB at
   fast_hot.
 - **Bandwidth window, three attempts.** The RC product of the kit, taken as RF (res_high_po,
   2.85 by 3.13 um) times a 100 um square cap_mim_m3_1 in design/rc_spread.sp, is 10.02 ns at
@@ -94,7 +102,8 @@ that showed them.
   transistor benches: 1.54 MHz at slow_hot, 2.00 at typical and 2.70 at fast_cold (CI run of
   be51312). Attempt 3, with the faster amplifiers and the extracted differentiator, gives
   1.55 MHz at slow_hot, 2.00 MHz at typical and 2.67 MHz at fast_cold (ac, at daa0447),
-  missing by 3.4% and 2.8%. The row stays open.
+  missing by 3.4% and 2.8%. The faster main amplifier and Rcx of 150 ohm then moved
+  f3 up by about 1%, to 1.57, 2.02 and 2.71 MHz (ac, CI run of 57e3627). The row stays open.
 - **The biquad's own loop near 300 MHz (first cut).** With C_M at 24.6 pF as its only load,
   the first cut's feedback amplifier peaked near 300 MHz, and the biquad's own loop came within
   1.4 dB of oscillating at slow_cold. 20 pF MIMs from each output to vss brought it to
@@ -133,8 +142,10 @@ that showed them.
   about 30 MHz (main) and 57 MHz (feedback) in their loads. Both now drive the output PMOS too:
   its gate follows the first-stage output through a MIM capacitor and takes its DC from a bias
   diode of its own length through a large poly resistor, shorted during cm_rst. The main amplifier
-  reaches about 150 MHz with 36 mS of output transconductance at 3.7 mA, with a 2.7 mm input pair
-  at L = 0.35 um and 5.9 pF of Miller capacitance (amp_main, typical, schematic, at daa0447); the
+  reached about 150 MHz with 36 mS of output transconductance at 3.7 mA, with a 2.7 mm input pair
+  at L = 0.35 um and 5.9 pF of Miller capacitance (amp_main, typical, schematic, at daa0447), and
+  with a 600 um output stage and 4.35 pF (Filter network) it now reaches about 210 MHz with
+  47 mS at 4.5 mA (amp_main, typical, schematic, at 57e3627); the
   feedback amplifier reaches about 106 MHz at 2.7 mA with no output damping capacitors
   (amp_feedback, typical, schematic, at daa0447).
 - **The feedback amplifier's CM pole fell into its CM loop.** With the CMFB diodes equal to the
@@ -146,13 +157,20 @@ that showed them.
   crept from 6.54 to 6.62 mA between 10 and 12 us after a supply ramp at slow_cold (startup,
   differentiator extracted, in the tree before f3e7ea6). cm_rst shorts those resistors, and the
   sequencer asserts it whenever it raises bias_en, so the start-up bench follows that order.
-- **A supply surge after the common-mode reset at hot corners (open).** When cm_rst falls, the
-  filter's supply current jumps from 8.2 to 42.7 mA at slow_hot and from 10.2 to 24.2 mA at
-  fast_hot, and decays over about 10 us (startup, and the system bench's wake-up, which reaches
-  34 mA and is still at 21.5 mA 1 us after ready at slow_hot; CI run of 01711e3, differentiator
-  extracted). Typical and the cold corners show no surge. The 2 us decay matches a class AB
-  gate's resistor against its coupling capacitor, but the cause has not been traced. The
-  signal path meets its rows through it, and the item stays open in signoff/pending.
+- **A supply surge after the common-mode reset at hot corners.** When cm_rst fell, the
+  filter's supply current jumped from 8.2 to 42.7 mA at slow_hot and from 10.2 to 24.2 mA at
+  fast_hot, and decayed over about 10 us (startup and system, CI run of 01711e3). The main
+  amplifier's loads cannot take the 150 uA of reset current on top of the pair's current, so
+  the CMFB sat at its limit through the reset, with x1 at 1.49 V and the outputs at 5 mV at
+  slow_hot (0.74 V and 0.19 V at typical). At the release x1 fell to 0.71 V, Cab carried the
+  step onto the PMOS gates, and both output devices conducted up to 18 mA a side until Rab
+  recharged the gates (1.4 us). Half the reset current still left the CMFB at its limit, and
+  shorting the load degeneration during the reset sent it to the other limit, with the outputs
+  at 0.75 to 1.16 V (startup, five corners, schematic). The gate short now has its own control,
+  which follows cm_rst up at once and falls about 0.4 us after it through a 200 kohm and 3 pF
+  delay and two inverters, and its transmission gate is 6 um wide. x1 settles while the gates
+  are still held at the diode voltage, and the supply current 2 us after the ramp is within
+  0.06 to 0.59% of its settled value at the five corners (startup, CI run of 57e3627).
 - **Wide devices.** The continuous models fail beyond W = 1000 um per instance, so large
   devices use m.
 
@@ -190,6 +208,21 @@ that showed them.
   bench at its 2 ns step read 2.08 dB at fast_cold with the earlier network and reads 0.18 dB now
   (CI run of 01711e3), so it neither shows nor rules out the ringing. The item stays open in
   signoff/pending.
+
+- **The cell's schematic keeps oscillating after the reset (open).** In the start-up bench with
+  the differentiator's schematic, the boost loop breaks into a 294 MHz oscillation when cm_rst
+  falls and holds it, with 1.5 V peak to peak at q, 0.12 V at X and 55 mV on the filter's
+  outputs (startup, slow_cold, 0.05 ns step, schematic, at 5db7cdb). With the faster main
+  amplifier of 57e3627 it does the same at fast_cold. Typical stays quiet, and so does the
+  extracted cell at all five corners, whose wiring loads q and the mirror gates. The bias
+  start-up row reads the oscillating branch at two instants, so on the schematic its figure at
+  slow_cold depends on the phase. Isolation resistors of 85 or 70 ohm in place of 108 ohm end
+  the oscillation (startup at slow_cold, typical and fast_cold, schematic), but the outer loop's
+  gain margin then falls to 5.5 and 5.0 dB at fast_hot (loop deck, schematic), so the resistors
+  stay at 108 ohm. A 5 or 10 pF MIM from each of the cell's inputs to vss, which lowers the
+  drive impedance of C_M above the outer loop's band, ended it at fast_cold but not at
+  slow_cold (startup, schematic). This is the loop that rings under the blocker, and it stays
+  open in signoff/pending.
 
 ## Sequencer
 
