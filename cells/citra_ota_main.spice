@@ -69,15 +69,15 @@ XRab_p gab gpp vss sky130_fd_pr__res_high_po w=0.35 l=215 ; 200 kohm to the diod
 XRab_n gab gpn vss sky130_fd_pr__res_high_po w=0.35 l=215
 * gsh shorts Rab so the gates settle within the reset phase. The gates start above vdd,
 * kicked up by x1 through Cab as the bias comes up, so the switch is a transmission gate.
-* 6 um keeps it near 3 kohm with the gates at 0.8 V, about 25 ns against Cab.
+* At 2 um the gates were still 50 mV below the diode voltage when the short opened at slow_hot.
 XMab_rst_p gpp gsh gab vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMab_rst_n gpn gsh gab vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMab_rstb_p gpp gsh_b gab vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMab_rstb_n gpn gsh_b gab vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * DELAYED RELEASE OF THE GATE SHORT
 * While cm_rst is high x1 need not sit at its final voltage: the reset current is more than
-* the loads can take at the hot corners, and x1 rose to 1.49 V at slow_hot with the outputs
-* on vss. Released with cm_rst, the gates took x1's fall through Cab, and both output devices
+* the loads can take, so the CMFB sits at its limit, and at slow_hot x1 rose to 1.49 V with
+* the outputs on vss. Released with cm_rst, the gates took x1's fall through Cab, and both output devices
 * conducted up to 18 mA a side, decaying with Rab Cab. gsh holds the short about 0.4 us
 * longer, until x1 has settled, and the gates then start from the diode voltage.
 XMdl_up dly_r cm_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

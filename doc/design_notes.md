@@ -161,12 +161,13 @@ that showed them.
   filter's supply current jumped from 8.2 to 42.7 mA at slow_hot and from 10.2 to 24.2 mA at
   fast_hot, and decayed over about 10 us (startup and system, CI run of 01711e3). The main
   amplifier's loads cannot take the 150 uA of reset current on top of the pair's current, so
-  the CMFB sat at its limit through the reset, with x1 at 1.49 V and the outputs at 5 mV at
-  slow_hot (0.74 V and 0.19 V at typical). At the release x1 fell to 0.71 V, Cab carried the
+  the CMFB sat at its limit through the reset at every corner, with x1 at 1.49 V and the
+  outputs at 5 mV at slow_hot (0.74 V and 0.19 V at typical; startup with x1 and the gates
+  probed, five corners, schematic, on a copy of 5db7cdb). At the release x1 fell to 0.71 V, Cab carried the
   step onto the PMOS gates, and both output devices conducted up to 18 mA a side until Rab
   recharged the gates (1.4 us). Half the reset current still left the CMFB at its limit, and
   shorting the load degeneration during the reset sent it to the other limit, with the outputs
-  at 0.75 to 1.16 V (startup, five corners, schematic). The gate short now has its own control,
+  at 0.75 to 1.16 V (the same probed bench on trial copies). The gate short now has its own control,
   which follows cm_rst up at once and falls about 0.4 us after it through a 200 kohm and 3 pF
   delay and two inverters, and its transmission gate is 6 um wide. x1 settles while the gates
   are still held at the diode voltage, and the supply current 2 us after the ramp is within
@@ -264,10 +265,10 @@ that showed them.
   outer loop closed in the filter (stb). The break needs the outer loop's return. Not mended
   yet.
 - **A crossed differentiator is caught at three corners only.** With its outputs crossed, the
-  filter still gives 21.1 dB at fast_hot and 25.2 dB at fast_cold (faults, CI run of 01711e3),
-  because the crossed current moves the notch rather than removing it. A second planted fault,
-  the differentiator's enable and reset pins swapped, removes the active path and gives 8.8 to
-  13.0 dB at every corner.
+  filter still gives 21.2 dB at fast_hot and 25.4 dB at fast_cold, against 19.4 to 20.0 dB at
+  the other three (faults, CI run of e0e76f3), because the crossed current moves the notch
+  rather than removing it. A second planted fault, the differentiator's enable and reset pins
+  swapped, removes the active path and gives 8.8 to 13.1 dB at every corner.
 - **ngspice's `ac lin 2` gives one point.** The blocker bench's first ac reference wrote a
   single row, which its measurement rightly refused. It now sweeps by decade from the tone.
 - **The kit's models under ngbehavior=hsa are slow to reach an operating point.** Each ac
