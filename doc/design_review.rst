@@ -302,6 +302,12 @@ amp_feedback) at the corners named.
        out of headroom. The blocker bench, at its 2 ns step, read 2.08 dB at fast_cold with the
        earlier network and reads 0.18 dB now (CI run of 01711e3), so it neither shows nor rules
        out the ringing.
+       A lag on q, 9.5 kohm in series with 0.12 pF a side, ends the ringing (17 mV peak to
+       peak at q at fast_cold, extracted cell) and the oscillation of row 35, and the cell drawn
+       with it passed DRC, LVS and its row, but the outer loop's gain margin at fast_hot fell to
+       5.47 dB against the project's 6 (stb, scratch copy with the lines added to the extracted
+       netlist), so it is not in the cell. The boost loop and the outer loop trade 15 to 21
+       degrees for a dB (design notes, V-I differentiator).
      - blocker_desensitisation (blocker) at every corner; signoff/pending
        (differentiator_ringing)
    * - 30
@@ -381,6 +387,8 @@ amp_feedback) at the corners named.
        loop's gain margin to 5.5 and 5.0 dB at fast_hot, and 5 or 10 pF from the cell's inputs
        to vss end it at fast_cold only. It is the loop of row 29, whose repair
        needs the cell and its layout changed.
+       The lag on q of row 29 ends it at slow_cold and fast_cold (startup, schematic), at the
+       cost in the outer loop given there.
      - nothing gates it: the start-up bench's bias figure reads the oscillating branch at two
        instants; signoff/pending (differentiator_ringing)
    * - 36

@@ -14,7 +14,9 @@ are not built yet. signoff/pending lists each open item with its reason, with de
 beside the rows: the boost loop's 50 degrees (48.1 at slow_cold), its ringing under a
 blocker-level drive, its oscillation after the reset at slow_cold and fast_cold when the
 differentiator is simulated from its schematic, and the main loop's 44.2 degrees at the
-slow_devices_low_rc crossing (Corner crossings).
+slow_devices_low_rc crossing (Corner crossings). A lag in the boost loop ends the ringing and
+the oscillation but costs the outer loop's gain margin, so it is not in the cell (design
+notes, V-I differentiator).
 
 ```
             +---------------------- RF 500 ohm || CF 182 pF -----------------------+

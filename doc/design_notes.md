@@ -225,6 +225,43 @@ that showed them.
   slow_cold (startup, schematic). This is the loop that rings under the blocker, and it stays
   open in signoff/pending.
 
+- **The boost loop's margin and the outer loop's gain margin are one trade (open).** The boost
+  loop crosses over at 40 MHz (fast_hot) to 117 MHz (slow_cold), 1.3 to 3.6 times the frequency
+  near 32 MHz where the outer loop reaches -180 degrees (stb, CI run of 7eb4b22), and above the
+  isolation resistors' zero its gain is nearly flat, so its margin and its ringing hang on its
+  gain between 100 and 400 MHz. Whatever lowers that gain also raises X's impedance near 30 MHz
+  (121 to 130 ohm at slow_hot with the lag below, differentiator bench) and lags the current
+  that the outer loop returns through C_M. Tried in scratch copies of 7eb4b22, with the differentiator's extracted
+  netlist and the lines added to it (stb and ac at the five corners), and on the schematic:
+  - A lag on q, 9.5 kohm in series with 0.12 pF a side (pole near 70 MHz, zero near 140 MHz,
+    half the fast path's gain above it): the boost loop keeps 57 degrees or more at every corner
+    and 9.3 dB of gain margin, the cell alone at fast_cold rings 17 mV peak to peak at q under
+    150 uA a side (76 mV without the lag, 1.8 V on the schematic without it), the schematic
+    start-up is quiet at slow_cold and fast_cold, and rejection is unchanged (21.13 dB at
+    slow_hot), but the outer loop's gain margin at fast_hot falls from 6.07 to 5.47 dB. With
+    64 fF in place of 0.12 pF it falls to 5.75 dB. The cell was drawn with the lag (DRC and LVS
+    clean), and both were taken back out.
+  - The lag with larger isolation resistors and a smaller Rcx, which keeps the rejection (21.13
+    and 21.11 dB): 140 and 130 ohm give 6.00 dB at fast_hot and 46 degrees at slow_cold, 160 and
+    120 ohm give 6.31 dB and 39 degrees.
+  - Isolation resistors of 160 ohm bypassed by 12 pF (no lag): 8.43 dB at fast_hot, but the
+    boost loop falls to 24 degrees at slow_cold and rejection to 20.61 dB.
+  - 20 or 40 kohm between Ch and the helper gates (schematic): the small-signal loops do not
+    move, since the helper idles off, and the ringing halves (0.79 and 0.92 V at q); the PMOS
+    mirror's half still rings.
+  - The wiring loads that the extraction finds on q, a, gp and gh, added one node at a time to
+    the schematic: each buys 2 to 5 degrees at slow_cold for 0.2 to 0.5 dB of the outer loop's
+    margin at fast_hot, which is why the extracted cell has 14 degrees more than its schematic
+    (48 against 34 at slow_cold) and 2 dB less outer margin.
+  Each buys boost margin at 15 to 21 degrees for a dB of the outer loop's, and from 48.1 degrees
+  and 6.07 dB no setting reaches 50 degrees with 6 dB. The boost loop's gain also moves about
+  6 dB with temperature (two gm times R stages at fixed currents), so it binds at slow_cold while
+  the outer loop binds at fast_hot. Two repairs are left, each with the lag after it: a faster
+  outer loop (amplifier speed near 30 MHz), or boost stages whose gain does not fall with
+  temperature (currents that rise with it). The boost loop's 50 degrees and the ringing stay in
+  signoff/pending; the figures of these trials come from the scratch copies and are not in the
+  tree.
+
 ## Sequencer
 
 - **Free-running synchroniser over budget.** A dfrtp_1 held in reset with its clock running
