@@ -4,7 +4,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test check signoff typical op-listings mismatch crossings layout layout-png clean
+.PHONY: all build test check signoff typical op-listings mismatch crossings layout layout-png datasheet-plots clean
 
 all: build
 
@@ -106,6 +106,12 @@ crossings: build
 	$(call record_benches,design/crossings.toml,$(CROSSING_BLOCKS),$(CROSSINGS),--schematic,crossings/blocks)
 	$(call record_benches,design/crossings.toml,ac stb,$(CROSSINGS),,crossings/filter)
 	grep -h "^[a-z_]* [a-z_]*: \|^row" build/crossings/blocks.log build/crossings/filter.log
+
+# The datasheet's curves from the records of one run of signoff/citra.toml (RUN, by default the
+# last `make check` or `make signoff` here)
+RUN ?= build/signoff/citra
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(RUN) doc
 
 clean:
 	rm -rf build spec

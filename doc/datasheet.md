@@ -1,0 +1,153 @@
+# CITRA datasheet
+
+CITRA is the baseband filter of a duty-cycled 2.4 GHz receiver, a hard macro on SKY130 at 1.8 V.
+It takes the differential current of a passive mixer at two virtual grounds and gives a
+differential voltage at 60 dBohm (500 ohm per side) in a 2 MHz channel. Its response is a
+third-order inverse Chebyshev low-pass, with a notch that rejects a blocker at 6 MHz by 21 dB or
+more at every corner. A first-order RF || CF stage around the main amplifier carries the band,
+and an active path in its feedback (a biquad around the feedback amplifier, driving a V-I
+differentiator) returns the blocker current to the virtual grounds. A power-down pin stops every
+bias current, and a SystemVerilog sequencer clocked at 32 MHz wakes the filter in 2.3 us.
+
+## Block diagram
+
+```
+            +---------------------- RF 500 ohm || CF 182 pF -----------------------+
+            |                                                                      |
+ inp/inn ---+--> [ main amplifier ] --+------------------------------------------> outp/outn
+            |    two-stage, class AB  |
+            |    output, PMOS input   +--> [ biquad: feedback amplifier,          ]
+            |                              [ Rx || (Cx + Rcx) in, T network || C2 ]
+            |                                            |
+            |                                         R_iso
+            |                                            |
+            +<-- 2 x i --- [ V-I differentiator: C_M into a gain-boosted mirror ] <+
+
+ iref --> [ bias, power-down switches, VOCM = vdd/4 ]     clk, rst_n, pd --> [ sequencer ] --> ready
+                  ^ bias_en, cm_rst, clamp <------------------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | mixer current, virtual grounds at VOCM = vdd/4 |
+| outp, outn | output | differential voltage, common mode at VOCM |
+| iref | input | 10 uA reference current, opened in power-down |
+| clk | input | 32 MHz wake-up clock |
+| rst_n | input | asynchronous reset, active low |
+| pd | input | power-down, active high |
+| ready | output | high once the filter has settled after power-down |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| reference current into iref | | 10 | | uA |
+| wake-up clock | | 32 | | MHz |
+| load on each output | | 1 pF and the next stage's input | | |
+| source at each input | | Norton current, 1 Mohm | | |
+
+The five corners pair the devices with the passives and the supply: typical (tt, 1.8 V, 27 C),
+slow_hot and slow_cold (ss, 1.62 V, 85 C and -40 C, high poly resistance and MIM capacitance),
+fast_cold and fast_hot (ff, 1.98 V, -40 C and 85 C, low passives).
+
+## Electrical characteristics
+
+Figures are from `signoff run signoff/citra.toml` in the CI run of 7eb4b22, whose circuit is the
+one described here. Every filter figure simulates the whole macro with the differentiator's
+extracted netlist and the other cells from their schematics (source E in the table). Min, typ and
+max are over the corners that the row is judged at, and typ is the typical corner.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| transimpedance, differential | 500 kHz tone after wake-up | 58.42 | 59.85 | 61.05 | 57.5 to 62.5 (59.5 to 60.5 at typical) | dBohm | E |
+| -3 dB bandwidth | | 1.568 | 2.025 | 2.706 | 1.6 to 2.6 | MHz | E |
+| rejection at 6 MHz | against 100 kHz | 21.12 | 21.87 | 26.92 | at least 20 | dB | E |
+| stopband, 6 to 30 MHz | least attenuation against 100 kHz | 14.21 | 16.93 | 19.04 | at least 20 (project's stretch row) | dB | E |
+| tone shift under a blocker | 10 uA at 500 kHz beside 300 uA peak at 6 MHz | 0.007 | 0.012 | 0.261 | at most 1 | dB | E |
+| input-referred current noise | 1 MHz, typical and slow_hot | 7.45 | 7.45 | 8.37 | at most 10 | pA/rtHz | E |
+| differential input impedance | largest from 1 kHz to 6 MHz | 5.71 | 7.10 | 8.28 | at most 40 (stretch) | ohm | E |
+| active power | typical, filtering the tone | | 15.39 | | at most 17 | mW | E |
+| power-down supply current | clock running | 0.207 | 0.233 | 0.666 | at most 5 | uA | E |
+| wake-up time | pd release to ready | 2.313 | 2.313 | 2.314 | at most 3 | us | E |
+| output common mode at ready | distance from its final value | 0.001 | 0.010 | 0.104 | at most 10 | mV | E |
+| output offset | 30 fixed-seed mismatch samples, typical, 3 sigma | -2.79 | | 2.49 | -20 to 20 | mV | E |
+| phase margin, main loop | | 48.3 | 54.0 | 58.4 | at least 45 | deg | E |
+| phase margin, feedback amplifier and active path | worse of the two | 48.1 | 48.7 | 49.3 | at least 45 | deg | E |
+| phase margin, common-mode loops | main, feedback | 49.9 | 56.6 | 70.8 | at least 45 | deg | E |
+| phase margin, differentiator's gain boost | | 48.1 | 71.0 | 78.4 | at least 45 | deg | E |
+| gain margin, worst of six loops | | 6.07 | 7.46 | 7.76 | at least 6 (project's row) | dB | E |
+| bias start-up | branch error 2 us after a 1 us supply ramp | 0.03 | 0.51 | 0.73 | at most 5 | pct | E |
+
+The differentiator's own row, the transadmittance error at 6 MHz on its extracted netlist, is 2.7
+to 9.0% against 10% (signoff/vi_diff.toml in the same run).
+
+## Power-down and wake-up
+
+pd high resets the sequencer asynchronously and holds the filter off: bias_en low opens every
+bias line and the reference, cm_rst and clamp are asserted, and ready is low. The clock is gated
+in power-down, so only one clock-gate cell's clock pin toggles. After pd falls, the sequencer
+counts the phases below on the 32 MHz clock.
+
+| Phase | Cycles | bias_en | cm_rst | clamp | ready |
+|---|---|---|---|---|---|
+| power-down | | 0 | 1 | 1 | 0 |
+| synchroniser | 3 | 0 | 1 | 1 | 0 |
+| bias | 40 | 1 | 1 | 1 | 0 |
+| common-mode release | 16 | 1 | 0 | 1 | 0 |
+| settle | 16 | 1 | 0 | 0 | 0 |
+| ready | | 1 | 0 | 0 | 1 |
+
+The wake-up is 75 cycles of the clock (2.34 us). The system bench, with the sequencer
+co-simulated and two copies of the macro whose next stage starts from either rail, reads 2.313
+us from pd release to ready at every corner, with the output common mode within 0.11 mV of its
+final value.
+
+## Curves
+
+Transimpedance at the five corners, with the bandwidth window and the 6 MHz point (ac bench, CI
+run of 7eb4b22, `make datasheet-plots`):
+
+![transimpedance](datasheet_transimpedance.png)
+
+Differential input impedance (same run):
+
+![input impedance](datasheet_input_impedance.png)
+
+Input-referred noise, and each block's share at 1 MHz at typical (noise bench, same run):
+
+![noise](datasheet_noise.png)
+
+Wake-up at typical, both starts of the next stage's bias (system bench, same run):
+
+![wake-up](datasheet_wakeup.png)
+
+## Layout
+
+The V-I differentiator is drawn (layout/citra_vi_diff.tcl): the NMOS and PMOS mirrors as
+common-centroid rows with dummies, the two C_M as a common-centroid array of 36 unit MIMs, and
+the gain-boost devices, resistors and switches beside them. It covers 104,280 um2 (301.4 by
+346.0 um), is clean in Magic and KLayout DRC and matches in netgen LVS. The other blocks are
+simulated from their schematics.
+
+![layout](citra_vi_diff.png)
+
+## Not met
+
+- The -3 dB bandwidth leaves the 1.6 to 2.6 MHz window at slow_hot (1.57 MHz) and fast_cold
+  (2.71 MHz). The kit's RC product spans 1.73 to 1 between those corners against a window of
+  1.63 to 1, and the filter has no trim.
+- The stopband from 6 to 30 MHz holds 14.2 to 19.0 dB, under the project's own stretch row of
+  20 dB, and rejection at typical is 21.9 dB against the specification's stretch goal of 26 dB.
+- The differentiator's gain-boost loop keeps 48.1 degrees at slow_cold, short of the 50 degrees
+  that the design review asked, and rings near 370 MHz under a blocker-level drive when the
+  cell's schematic is simulated alone. The extracted cell, which every figure above uses, stays
+  quiet after the reset at every corner. A lag in the loop ends the ringing but costs the outer
+  loop's gain margin (design notes, V-I differentiator).
+- At the corner crossings outside the five corners, the main loop keeps 44.2 degrees at slow
+  devices with low passives, and the outer loop's gain margin falls to 5.6 dB at the hot 1.62 V
+  crossings (doc/crossings.md).
