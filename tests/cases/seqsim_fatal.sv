@@ -1,0 +1,3 @@
+module citra_seq_tb;
+  initial $fatal(1, "time limit reached");
+endmodule
