@@ -273,6 +273,16 @@ that showed them.
 
 ## Benches and measurement
 
+- **Icarus and the sequencer's bench.** Icarus refuses a module's parameter in a constant
+  expression of the bench (`localparam int X = dut.BIAS_CYCLES` is a hierarchical reference),
+  so the bench reads the phase lengths into variables at time zero and still follows the
+  sequencer's own parameters. It has no unpacked array parameters, and it pads a string chosen by
+  a ternary to the longer one, so names come from a function or an if. The RTL has no timescale
+  and takes the bench's 1 ns / 1 ps with a warning, which is turned off; the sequencer has no
+  delays of its own.
+- **A run of the faults check alone simulates the whole specification first.** `signoff run
+  --only faults` starts the clean run of every bench at every corner before any fault, so the
+  logic fault was first seen caught with `signoff sim` on a patched copy (120 failed checks).
 - **A second d_cosim instance of the same Verilator library crashes ngspice** (exit -11 after
   a duplicate cm_irreversible). The system bench drives both copies of the macro from one
   instance through each copy's own buffers.
