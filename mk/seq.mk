@@ -5,7 +5,7 @@ SEQ_COSIM_RTL := rtl/citra_seq_cosim.v
 SEQ_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: seq seq-cosim seq-cells seq-lint seq-clean
+.PHONY: seq seq-cosim seq-cells seq-lint seq-flow seq-clean
 
 seq: seq-cosim seq-cells
 
@@ -34,6 +34,10 @@ seq-lint:
 	mkdir -p $(SEQ_BUILD)
 	verilator --lint-only -Wall --top-module citra_seq_cosim $(SEQ_COSIM_RTL) $(SEQ_RTL)
 	iverilog -g2012 -o $(SEQ_BUILD)/citra_seq_lint.vvp -s citra_seq_cosim $(SEQ_COSIM_RTL) $(SEQ_RTL)
+
+# Stock OpenROAD flow to detailed route, timed at the slow and fast Liberty corners
+seq-flow:
+	flow/seqflow.sh
 
 seq-clean:
 	rm -rf $(SEQ_BUILD)
