@@ -271,6 +271,20 @@ that showed them.
 - **Power-management cells from ABC.** ABC picked lpflow isolation cells. Synthesis excludes
   them, as the kit's stock flow does.
 
+- **The synchroniser's clock gate bounds pd and rst_n.** OpenSTA infers a clock gating check on
+  the or2b that holds the synchroniser's clock high, so run_n must settle before the falling
+  edge of clk and the worst setup slack is about half a period (14.87 ns at the slow Liberty
+  corner, seqflow). The check is kept, because it bounds an input that is otherwise
+  asynchronous.
+- **Hold between the synchroniser flops.** With CORNERS = slow fast and a hold margin of 0.1 ns
+  the flow leaves 0.149 ns of hold between the two synchroniser flops at the fast corner; they
+  are clocked through the or2b by different leaf buffers. The slack comes from the flow's own
+  nominal extraction, not from a min-RC one.
+- **An empty report section read as a complaint.** When check_setup has nothing to say its
+  section is empty, and the first flow reader took the next section's title for a finding and
+  failed a clean run. A section now ends at the next line that starts with ==, and a test
+  covers the empty case.
+
 ## Benches and measurement
 
 - **Icarus and the sequencer's bench.** Icarus refuses a module's parameter in a constant
