@@ -83,6 +83,14 @@ max are over the corners that the row is judged at, and typ is the typical corne
 | gain margin, worst of six loops | | 6.07 | 7.46 | 7.76 | at least 6 (project's row) | dB | E |
 | bias start-up | branch error 2 us after a 1 us supply ramp | 0.03 | 0.51 | 0.73 | at most 5 | pct | E |
 
+| sequencer, failed checks | seqsim, 306 checks | | 0 | | 0 | | L |
+| sequencer, output bits unknown after reset | Icarus, four-state | | 0 | | 0 | | L |
+| sequencer, route violations | stock OpenROAD flow, sky130_fd_sc_hd | | 0 | | 0 | | L |
+| sequencer, worst setup and hold slack | 32 MHz, slow and fast Liberty, 5% derate | 0.149 (hold) | | 14.87 (setup) | at least 0 | ns | L |
+
+Source L is the sequencer's logic simulation and flow (signoff sim of the seqsim and seqflow
+benches, at the commits that brought them).
+
 The differentiator's own row, the transadmittance error at 6 MHz on its extracted netlist, is 2.7
 to 9.0% against 10% (signoff/vi_diff.toml in the same run).
 
@@ -101,6 +109,14 @@ counts the phases below on the 32 MHz clock.
 | common-mode release | 16 | 1 | 0 | 1 | 0 |
 | settle | 16 | 1 | 0 | 0 | 0 |
 | ready | | 1 | 0 | 0 | 1 |
+
+The sequencer's own bench (seqsim, Icarus Verilog around a behavioural model of the analog top)
+makes 306 checks: the phases in order with their lengths, ready within 3 us, the safe state at
+once on pd or rst_n in every phase of the wake-up, no activity while the clock is stopped in
+power-down, and back-to-back cycles. All pass, and no output bit is unknown after reset. In the
+stock OpenROAD flow on sky130_fd_sc_hd (seqflow, 47 cells in a 70 by 70 um die) the routed
+sequencer has no violation, 14.87 ns of setup slack and 0.149 ns of hold slack at the slow and
+fast Liberty corners with a 5% derate (source L in the table above).
 
 The wake-up is 75 cycles of the clock (2.34 us). The system bench, with the sequencer
 co-simulated and two copies of the macro whose next stage starts from either rail, reads 2.313
