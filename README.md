@@ -89,6 +89,9 @@ below must be on the PATH.
 | `make mismatch` | 30 fixed-seed mismatch samples of the ac bench at typical and slow_hot (doc/mismatch.md) |
 | `make crossings` | the block benches and the ac and stb benches at the corner crossings of design/crossings.toml (doc/crossings.md) |
 | `make layout-png` | the picture of the differentiator's layout in doc/ |
+| `make seq-sim` | the sequencer's self-checking bench and reset test in Icarus Verilog, as the seqsim bench runs them |
+| `make seq-flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast Liberty corners, as the seqflow bench runs it |
+| `make datasheet-plots` | the datasheet's curves from the records of a run (RUN=build/signoff/citra by default) |
 
 `make check` is what CI runs (`.ci/run`, which installs the Python packages first). It takes
 about 35 minutes on 8 cores (the CI run of 57e3627), most of it in the system and blocker
@@ -114,8 +117,9 @@ netlist). The system bench wakes two copies of the macro from one sequencer. The
 bias node of the _low copy starts at 0 V and that of the _high copy at vdd, so their figures
 show the output common mode pulled from either rail before ready.
 
-Tools: ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, Yosys, Magic
-with the SKY130 PDK under $PDK_ROOT, Tcl, Python 3 with NumPy and pytest, and `signoff`, the
+Tools: ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, OpenVAF, Magic with the SKY130 PDK under
+$PDK_ROOT, Tcl, Python 3 with NumPy, matplotlib and pytest, and `signoff`, the
 sign-off command installed on these machines, which the project needs for the extraction in
 `make build` and for `make check`. KLayout's Python is needed only for the layout picture and scipy only for
 design/synthesis.py.
@@ -140,8 +144,9 @@ design/synthesis.py.
 | cells/ | one SPICE subcircuit a block: citra_bias, citra_ota_main, citra_ota_fb, citra_vi_diff (the leaves that signoff lists), citra_biquad, citra_tia with citra_isolation, and citra_interface (levels above) |
 | layout/ | the differentiator's Magic script and the script of its picture |
 | rtl/, syn/, mk/ | the sequencer, its d_cosim shell, its Yosys synthesis and the writer of its kit-cell netlist |
-| benches/ | ngspice decks: ac, blocker, noise, system, idle, stb, startup, offset, and block benches in benches/blocks/ |
+| flow/ | the sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
+| benches/ | ngspice decks: ac, blocker, noise, system, idle, stb, startup, offset, and block benches in benches/blocks/; the sequencer's SystemVerilog bench and its model of the analog top in benches/seq/ |
 | measure/ | the Python measurements run after each deck; tests/ holds their tests, and tests/faults/ the planted faults |
 | design/ | the ideal synthesis of the feedback network, the network tuner and its loop deck, the kit's RC spread and the corner crossings |
-| doc/ | design review, design notes, mismatch and crossings records, the layout picture, and in doc/op/ the operating points at slow_cold, written by `make op-listings` from the block benches |
+| doc/ | the datasheet and its curves (doc/plots.py), design review, design notes, mismatch and crossings records, the layout picture, and in doc/op/ the operating points at slow_cold, written by `make op-listings` from the block benches |
 | signoff/ | the sign-off configurations of the filter and the differentiator, the locked limits and the open items |
