@@ -9,10 +9,11 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build
 
 include mk/seq.mk
+include mk/model.mk
 
 STB_COPIES := build/stb/citra_vi_diff_boost.spice build/stb/citra_ota_main_cm.spice build/stb/citra_ota_fb_cm.spice
 
-build: seq $(STB_COPIES) layout
+build: seq model $(STB_COPIES) layout
 
 # The differentiator's layout, drawn by Magic from the kit's device generators
 layout: build/layout/citra_vi_diff.gds
