@@ -7,7 +7,7 @@ MODEL_CORNERS := typical slow_hot slow_cold fast_cold fast_hot
 
 model: $(MODEL_OSDI)
 
-# OpenVAF prints its errors on stdout and may leave a stale library behind
+# no old library may stand in for a failed compile
 $(MODEL_OSDI): model/citra_tia.va
 	mkdir -p $(@D)
 	rm -f $@
