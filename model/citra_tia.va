@@ -88,8 +88,8 @@ module citra_diff(vinp, vinn, ioutp, ioutn, vss);
 endmodule
 
 // BIAS
-// VOCM as a fraction of the supply through the divider's Thevenin resistance; iref sees a
-// diode-like load so that the bench reference has somewhere to go.
+// VOCM as a fraction of the supply behind the divider's Thevenin resistance. iref sees 20 kohm
+// to vss, so the bench reference has a DC path.
 module citra_bias_model(vdd, vss, iref, vocm);
     inout vdd, vss, iref, vocm;
     electrical vdd, vss, iref, vocm;
