@@ -353,7 +353,8 @@ amp_feedback) at the corners named.
      - The specification sets no in-band level, so no change is made. The limit belongs in the
        model's swing limits, and a larger in-band tone in the differentiator bench would measure
        it.
-     - nothing yet (the model's swing limits, signoff/pending)
+     - nothing: the model clips the amplifiers' outputs, but its differentiator has no current
+       limit (design notes, Model)
    * - 33
      - The design notes still give the feedback amplifier 18 pF of Cc with Rz near 370 ohm and 20
        pF output capacitors, CF = 170 pF and C_M = 24.6 pF. They record neither R_iso and the 59

@@ -83,12 +83,15 @@ max are over the corners that the row is judged at, and typ is the typical corne
 | gain margin, worst of six loops | | 6.07 | 7.46 | 7.76 | at least 6 (project's row) | dB | E |
 | bias start-up | branch error 2 us after a 1 us supply ramp | 0.03 | 0.51 | 0.73 | at most 5 | pct | E |
 
+| model against transistors, 6 MHz rejection | absolute difference at the same corner | 0.013 | 0.013 | 0.238 | at most 1.5 | dB | M |
 | sequencer, failed checks | seqsim, 306 checks | | 0 | | 0 | | L |
 | sequencer, output bits unknown after reset | Icarus, four-state | | 0 | | 0 | | L |
 | sequencer, route violations | stock OpenROAD flow, sky130_fd_sc_hd | | 0 | | 0 | | L |
 | sequencer, worst setup and hold slack | 32 MHz, slow and fast Liberty, 5% derate | 0.149 (hold) | | 14.87 (setup) | at least 0 | ns | L |
 
-Source L is the sequencer's logic simulation and flow (signoff sim of the seqsim and seqflow
+Source M is the Verilog-A model (model/citra_tia.va, compiled by OpenVAF) with its parameters
+taken at the same corner from the blocks' own simulations, against the transistor filter in the
+same ac bench. Source L is the sequencer's logic simulation and flow (signoff sim of the seqsim and seqflow
 benches, at the commits that brought them).
 
 The differentiator's own row, the transadmittance error at 6 MHz on its extracted netlist, is 2.7
@@ -141,6 +144,16 @@ Input-referred noise, and each block's share at 1 MHz at typical (noise bench, s
 Wake-up at typical, both starts of the next stage's bias (system bench, same run):
 
 ![wake-up](datasheet_wakeup.png)
+
+Two-tone spectra of both outputs through the Verilog-A model, the 300 uA peak blocker at 6 MHz
+beside the 10 uA tone at 500 kHz, an 80 us coherent record at each corner with that corner's
+parameters (`make spectra`):
+
+![two-tone spectra](citra_model_spectra.png)
+
+The model follows the transistors within 0.1 dB up to 10 MHz at typical, but it differs by up to
+1.4 dB at the notch and by 1 to 3 dB above 20 MHz, and it carries no noise, power-down or
+large-signal class AB behaviour.
 
 ## Layout
 

@@ -262,6 +262,35 @@ that showed them.
   signoff/pending; the figures of these trials come from the scratch copies and are not in the
   tree.
 
+## Model
+
+- **The amplifiers' clipping from a DC sweep was too slow.** Under the HSPICE compatibility every
+  point of the sweep needed gmin stepping, and the main amplifier's deck was still sweeping after
+  10 minutes. A 20 us ramp through a resistive loop in a deck of its own reads both limits in
+  about 2 s.
+- **The upper swing limit read the common-mode loop's overshoot.** Where outn reaches its rail,
+  the common-mode loop makes outp overshoot, and the steepest absolute slope was that spike (0.91
+  to 0.93 V for both ends). The slope is now taken on a uniform grid with the sign of the whole
+  sweep. In a differential sweep the upper limit is set by the common-mode loop, not by the
+  output devices: outp can rise only to about 2 VOCM less outn's lowest level, 0.83 to 1.05 V
+  over the corners.
+- **The model's swap took a blank line with it.** The expression that swaps the model into the
+  ac deck also swallowed the blank line after the instance; a test caught it, and it now stops at
+  the end of the line.
+- **make spectra needed an absolute run folder.** ngspice could not find the corner's header from
+  a relative one.
+- **Faults that the model follows.** The main amplifier's Rz with width and length swapped moved
+  the agreement by at most 0.22 dB, and the feedback amplifier's Cc at a tenth of its width by at
+  most 1.03 dB (fast_hot), so neither can be the model's planted fault. The feedback amplifier's
+  Rz with width and length swapped failed at four corners and read 0.62 dB at fast_cold. Rz
+  drawn with the dimensions of the Rg line above it (about 25 kohm) fails at all five (2.2 to
+  5.3 dB) and is the planted fault.
+- **Where the model is not to be trusted.** At typical the model's response follows the
+  transistors' within 0.1 dB up to 10 MHz and in bandwidth (2.03 against 2.02 MHz), but differs
+  by 1.4 dB near the notch at 4 MHz and by 1 to 3 dB above 20 MHz, so its stopband figure (13.5
+  against 16.9 dB) is not used. Power-down, the reset, noise and the class AB outputs at large
+  signal are not modelled.
+
 ## Sequencer
 
 - **Free-running synchroniser over budget.** A dfrtp_1 held in reset with its clock running
