@@ -6,17 +6,17 @@ the differential current of a passive mixer and turns it into a differential vol
 transimpedance stage whose feedback also holds an active path, a biquad around a feedback
 amplifier driving a V-I differentiator. Together they give a third-order inverse Chebyshev
 response that rejects a 6 MHz blocker. A SystemVerilog sequencer brings the macro out of
-power-down. One row is missed by the circuit in the CI run of 57e3627, with the
+power-down. One row is missed by the circuit in the CI run of e99ef2a, with the
 differentiator extracted: the -3 dB bandwidth at slow_hot and fast_cold (1.57 and 2.71 MHz
-against 1.6 to 2.6 MHz, out of reach of the kit's RC spread without trim). The rows of the
-Verilog-A model and of the sequencer's bench, reset test and flow are open because those parts
-are not built yet. signoff/pending lists each open item with its reason, with design items
-beside the rows: the boost loop's 50 degrees (48.1 at slow_cold), its ringing under a
-blocker-level drive, its oscillation after the reset at slow_cold and fast_cold when the
-differentiator is simulated from its schematic, and the main loop's 44.2 degrees at the
-slow_devices_low_rc crossing (Corner crossings). A lag in the boost loop ends the ringing and
-the oscillation but costs the outer loop's gain margin, so it is not in the cell (design
-notes, V-I differentiator).
+against 1.6 to 2.6 MHz, out of reach of the kit's RC spread without trim). Every other row is
+met, among them the Verilog-A model's agreement with the transistors (0.24 dB at worst against
+1.5 dB) and the sequencer's bench, reset test and routed timing. signoff/pending lists each open
+item with its reason, with design items beside the rows: the boost loop's 50 degrees (48.1 at
+slow_cold), its ringing under a blocker-level drive, its oscillation after the reset at
+slow_cold and fast_cold when the differentiator is simulated from its schematic, and the main
+loop's 44.2 degrees at the slow_devices_low_rc crossing (Corner crossings). A lag in the boost
+loop ends the ringing and the oscillation but costs the outer loop's gain margin, so it is not
+in the cell (design notes, V-I differentiator). The datasheet is doc/datasheet.md.
 
 ```
             +---------------------- RF 500 ohm || CF 182 pF -----------------------+
@@ -36,15 +36,16 @@ notes, V-I differentiator).
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit 57e3627
-(`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN). Every filter bench simulates the
-differentiator's extracted netlist with the other cells from their schematics, which signoff
-reports as "on the schematic". The worst corner is named in each row, and the open rows stand
-in signoff/pending with their reasons. The differentiator's own row (signoff/vi_diff.toml, the
-transadmittance error at 6 MHz on its extracted netlist) is met in the same run, at 2.7 to 9.0%
-against 10% with the worst at slow_hot, and that configuration ends SIGNOFF PASS with Magic and
-KLayout DRC, LVS and its planted layout fault. The drawn cell covers 104,280 um2
-(doc/citra_vi_diff.png).
+The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit e99ef2a
+(`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN with only the bandwidth row open,
+and 4 of 4 planted faults caught). Every filter bench simulates the differentiator's extracted
+netlist with the other cells from their schematics, which signoff reports as "on the schematic".
+The worst corner is named in each row, and the open rows stand in signoff/pending with their
+reasons. The differentiator's own row (signoff/vi_diff.toml, the transadmittance error at 6 MHz
+on its extracted netlist) is met in the same run, at 2.7 to 9.0% against 10% with the worst at
+slow_hot, and that configuration ends SIGNOFF PASS with Magic and KLayout DRC, LVS and its
+planted layout fault. The drawn cell covers 104,280 um2 (doc/citra_vi_diff.png). The datasheet
+is doc/datasheet.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated from |
 |---|---|---|---|---|---|---|---| --- |
@@ -67,12 +68,12 @@ KLayout DRC, LVS and its planted layout fault. The drawn cell covers 104,280 um2
 | phase margin of the V-I differentiator's gain-boost loop | at least 45 | 48.05 | deg | slow_cold | 48.05 | 78.42 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | largest error of a bias branch current 2 us after a 1 us supply ramp, against its settled value | at most 5 | 0.72527 | pct | slow_hot | 0.030875 | 0.72527 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | differential output offset with no input, no trim, fixed-seed mismatch | at least -20, at most 20 | -2.7893 | mV | typical, 3sigma of 30 samples | -2.7893 | 2.494 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| 6 MHz rejection of the Verilog-A model against the transistors at the same corner | at most 1.5 |  | dB |  |  |  | not measured | not built yet |
-| failed checks of the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured | not built yet |
-| output bits unknown after reset, in Icarus Verilog | at most 0 |  |  |  |  |  | not measured | not built yet |
-| violations after routing in the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 |  |  |  |  |  | not measured | not built yet |
-| worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built yet |
-| worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 |  | ns |  |  |  | not measured | not built yet |
+| 6 MHz rejection of the Verilog-A model against the transistors at the same corner | at most 1.5 | 0.23802 | dB | fast_cold | 0.012751 | 0.23802 | met on the schematic | Verilog-A model against the whole filter (differentiator extracted), parameters from the blocks at the corner |
+| failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | typical | 0 | 0 | met | sequencer RTL in Icarus Verilog around a model of the analog top |
+| output bits unknown after reset, in Icarus Verilog | at most 0 | 0 |  | typical | 0 | 0 | met | sequencer RTL in Icarus Verilog around a model of the analog top |
+| violations after routing in the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | typical | 0 | 0 | met | sequencer routed in the stock OpenROAD flow, timed in OpenSTA |
+| worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 14.87 | ns | typical | 14.87 | 14.87 | met | sequencer routed in the stock OpenROAD flow, timed in OpenSTA |
+| worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.149 | ns | typical | 0.149 | 0.149 | met | sequencer routed in the stock OpenROAD flow, timed in OpenSTA |
 | least attenuation against 100 kHz anywhere from 6 to 30 MHz, a stretch row of the project | at least 20 | 14.213 | dB | fast_hot | 14.213 | 19.042 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
 | gain margin of the worst of the filter's six loops, a row of the project | at least 6 | 6.0706 | dB | fast_hot | 6.0706 | 7.7549 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 
@@ -91,11 +92,14 @@ below must be on the PATH.
 | `make layout-png` | the picture of the differentiator's layout in doc/ |
 | `make seq-sim` | the sequencer's self-checking bench and reset test in Icarus Verilog, as the seqsim bench runs them |
 | `make seq-flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast Liberty corners, as the seqflow bench runs it |
+| `make spectra` | the two-tone spectra of the Verilog-A model at the five corners, each with the parameters that the model bench takes at that corner (doc/citra_model_spectra.png) |
 | `make datasheet-plots` | the datasheet's curves from the records of a run (RUN=build/signoff/citra by default) |
 
 `make check` is what CI runs (`.ci/run`, which installs the Python packages first). It takes
-about 35 minutes on 8 cores (the CI run of 57e3627), most of it in the system and blocker
-benches and the differentiator's block bench. The verdict is the last line of `signoff run`, and
+about 40 minutes on 8 cores (the CI run of e99ef2a): 21 minutes for the filter's rows, 4 for its
+planted faults and 15 for the differentiator's configuration, most of that in its block bench.
+Run alone, the model bench takes about 2.4 minutes for the five corners, seqsim a few seconds
+and seqflow about 2 minutes. The verdict is the last line of `signoff run`, and
 the pending list is printed after it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending with its reason. The results table of the
 filter is written to build/signoff/citra/spec/table.md.
@@ -145,6 +149,7 @@ design/synthesis.py.
 | layout/ | the differentiator's Magic script and the script of its picture |
 | rtl/, syn/, mk/ | the sequencer, its d_cosim shell, its Yosys synthesis and the writer of its kit-cell netlist |
 | flow/ | the sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
+| model/ | the Verilog-A model of the active blocks (OpenVAF), the model filter's netlist and the block decks that the model bench fits its parameters from |
 | benches/ | ngspice decks: ac, blocker, noise, system, idle, stb, startup, offset, and block benches in benches/blocks/; the sequencer's SystemVerilog bench and its model of the analog top in benches/seq/ |
 | measure/ | the Python measurements run after each deck; tests/ holds their tests, and tests/faults/ the planted faults |
 | design/ | the ideal synthesis of the feedback network, the network tuner and its loop deck, the kit's RC spread and the corner crossings |

@@ -57,7 +57,7 @@ fast_cold and fast_hot (ff, 1.98 V, -40 C and 85 C, low passives).
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/citra.toml` in the CI run of 7eb4b22, whose circuit is the
+Figures are from `signoff run signoff/citra.toml` in the CI run of e99ef2a, whose circuit is the
 one described here. Every filter figure simulates the whole macro with the differentiator's
 extracted netlist and the other cells from their schematics (source E in the table). Min, typ and
 max are over the corners that the row is judged at, and typ is the typical corner.
@@ -91,8 +91,8 @@ max are over the corners that the row is judged at, and typ is the typical corne
 
 Source M is the Verilog-A model (model/citra_tia.va, compiled by OpenVAF) with its parameters
 taken at the same corner from the blocks' own simulations, against the transistor filter in the
-same ac bench. Source L is the sequencer's logic simulation and flow (signoff sim of the seqsim and seqflow
-benches, at the commits that brought them).
+same ac bench. Source L is the sequencer's logic simulation and flow (the seqsim and seqflow benches). Both
+sources are from the same CI run.
 
 The differentiator's own row, the transadmittance error at 6 MHz on its extracted netlist, is 2.7
 to 9.0% against 10% (signoff/vi_diff.toml in the same run).
@@ -129,7 +129,7 @@ final value.
 ## Curves
 
 Transimpedance at the five corners, with the bandwidth window and the 6 MHz point (ac bench, CI
-run of 7eb4b22, `make datasheet-plots`):
+run of e99ef2a, `make datasheet-plots`):
 
 ![transimpedance](datasheet_transimpedance.png)
 
@@ -147,7 +147,8 @@ Wake-up at typical, both starts of the next stage's bias (system bench, same run
 
 Two-tone spectra of both outputs through the Verilog-A model, the 300 uA peak blocker at 6 MHz
 beside the 10 uA tone at 500 kHz, an 80 us coherent record at each corner with that corner's
-parameters (`make spectra`):
+parameters (`make spectra` on the model of e99ef2a; the tone reads 4.2 to 5.6 mV and the
+blocker 5.7 to 15.6 mV at each output):
 
 ![two-tone spectra](citra_model_spectra.png)
 
