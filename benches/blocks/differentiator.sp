@@ -111,44 +111,50 @@ let kick_out = i(vsp)
 wrdata kick.txt kick_x kick_out
 alter @vkick[pulse] = [ 0 0 100n 1n 1n 20n 10 ]
 
-* NOISE
-noise v(nout) vdp dec 1 1meg 10meg
-setplot previous
-let in_1mhz_pa = onoise_spectrum[0] * 1e12
-echo "in_1mhz_pa = $&in_1mhz_pa"
+* The cell's own sign-off configuration sets ac_only, since its row needs the small-signal
+* figures alone and the transients below take most of the run on the extracted netlist.
+if $?ac_only
+  echo "ac_only: noise, compression and power-down not run"
+else
+  * NOISE
+  noise v(nout) vdp dec 1 1meg 10meg
+  setplot previous
+  let in_1mhz_pa = onoise_spectrum[0] * 1e12
+  echo "in_1mhz_pa = $&in_1mhz_pa"
 
-* LARGE SIGNAL AT 6 MHZ
-* compression of the fundamental against the smallest drive
-set ipeak_comp = 0
-set g0 = 0
-foreach amp 0.04 0.1 0.14 0.17 0.2
-  alter @vdp[sin] = [ $vcms $amp 6e6 ]
-  alter @vdn[sin] = [ $vcms $amp 6e6 0 0 180 ]
-  tran 1n 3u 2u
-  linearize i(vsp)
-  let w6 = 2 * pi * 6e6
-  let y = i(vsp) - mean(i(vsp))
-  let a1 = 2 * mean(y * cos(w6 * time))
-  let b1 = 2 * mean(y * sin(w6 * time))
-  let fund_ua = sqrt(a1^2 + b1^2) * 1e6
-  if $g0 = 0
-    let g0v = fund_ua / $amp
-    set g0 = "$&g0v"
+  * LARGE SIGNAL AT 6 MHZ
+  * compression of the fundamental against the smallest drive
+  set ipeak_comp = 0
+  set g0 = 0
+  foreach amp 0.04 0.1 0.14 0.17 0.2
+    alter @vdp[sin] = [ $vcms $amp 6e6 ]
+    alter @vdn[sin] = [ $vcms $amp 6e6 0 0 180 ]
+    tran 1n 3u 2u
+    linearize i(vsp)
+    let w6 = 2 * pi * 6e6
+    let y = i(vsp) - mean(i(vsp))
+    let a1 = 2 * mean(y * cos(w6 * time))
+    let b1 = 2 * mean(y * sin(w6 * time))
+    let fund_ua = sqrt(a1^2 + b1^2) * 1e6
+    if $g0 = 0
+      let g0v = fund_ua / $amp
+      set g0 = "$&g0v"
+    end
+    let comp = fund_ua / ($amp * $g0)
+    if comp > 0.944
+      set ipeak_comp = "$&fund_ua"
+    end
+    destroy
   end
-  let comp = fund_ua / ($amp * $g0)
-  if comp > 0.944
-    set ipeak_comp = "$&fund_ua"
-  end
-  destroy
+  echo "ipeak_comp_ua = $ipeak_comp"
+
+  * POWER-DOWN
+  alter @vdp[sin] = [ $vcms 0 6e6 ]
+  alter @vdn[sin] = [ $vcms 0 6e6 0 0 180 ]
+  tran 10n 8u
+  meas tran ipd avg i(vdd) from=7u to=8u
+  let pd_leak_ua = -ipd * 1e6
+  echo "pd_leak_ua = $&pd_leak_ua"
 end
-echo "ipeak_comp_ua = $ipeak_comp"
-
-* POWER-DOWN
-alter @vdp[sin] = [ $vcms 0 6e6 ]
-alter @vdn[sin] = [ $vcms 0 6e6 0 0 180 ]
-tran 10n 8u
-meas tran ipd avg i(vdd) from=7u to=8u
-let pd_leak_ua = -ipd * 1e6
-echo "pd_leak_ua = $&pd_leak_ua"
 .endc
 .end

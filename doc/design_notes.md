@@ -316,6 +316,13 @@ that showed them.
 
 ## Benches and measurement
 
+- **The differentiator's configuration spent 14 minutes on transients it does not judge.** In
+  the CI run of e99ef2a signoff/vi_diff.toml took 866 s, most of it in the block bench's noise,
+  compression sweep and power-down transients on the extracted netlist with its loop copy, while
+  its one row reads the small-signal transadmittance. The configuration now sets ac_only through
+  its [spice] init, and the bench skips those sections there (3.6 minutes at typical with CI
+  running beside it, the same 5.44% at typical); the filter's configuration still runs them
+  for make crossings and make op-listings.
 - **Icarus and the sequencer's bench.** Icarus refuses a module's parameter in a constant
   expression of the bench (`localparam int X = dut.BIAS_CYCLES` is a hierarchical reference),
   so the bench reads the phase lengths into variables at time zero and still follows the
