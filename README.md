@@ -38,7 +38,7 @@ in the cell (design notes, V-I differentiator). The datasheet is doc/datasheet.m
 
 The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit e99ef2a
 (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN with only the bandwidth row open,
-and 4 of 4 planted faults caught). Every filter bench simulates the differentiator's extracted
+and 4 of 4 planted faults caught); the CI run of a5ed914 gave the same figures in every row. Every filter bench simulates the differentiator's extracted
 netlist with the other cells from their schematics, which signoff reports as "on the schematic".
 The worst corner is named in each row, and the open rows stand in signoff/pending with their
 reasons. The differentiator's own row (signoff/vi_diff.toml, the transadmittance error at 6 MHz
@@ -96,8 +96,9 @@ below must be on the PATH.
 | `make datasheet-plots` | the datasheet's curves from the records of a run (RUN=build/signoff/citra by default) |
 
 `make check` is what CI runs (`.ci/run`, which installs the Python packages first). It takes
-about 40 minutes on 8 cores (the CI run of e99ef2a): 21 minutes for the filter's rows, 4 for its
-planted faults and 15 for the differentiator's configuration, most of that in its block bench.
+about 28 minutes on 8 cores (the CI run of a5ed914): 21 minutes for the filter's rows, 3.5 for
+its planted faults and 3 for the differentiator's configuration, which runs only the
+small-signal part of its block bench.
 Run alone, the model bench takes about 2.4 minutes for the five corners, seqsim a few seconds
 and seqflow about 2 minutes. The verdict is the last line of `signoff run`, and
 the pending list is printed after it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
