@@ -2,7 +2,6 @@
 
 Run: python3 doc/plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER holds spec/BENCH/CORNER/.
 """
-import math
 import re
 import sys
 from pathlib import Path
@@ -13,30 +12,21 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.waves import complex_column, read_table  # noqa: E402
+
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 COLOURS = {"typical": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:cyan",
            "fast_hot": "tab:orange"}
 WINDOW_MHZ = (1.6, 2.6)
 BLOCKER_MHZ = 6.0
-
-
-def table(path):
-    """Columns of an ngspice wrdata file with vector names on its first line."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
-    if data.shape[1] != len(names):
-        raise ValueError(f"{path}: {len(names)} names for {data.shape[1]} columns")
-    return {name: data[:, index] for index, name in enumerate(names)}
+AC_COLUMNS = ("frequency", "real(zt)", "imag(zt)", "real(zin)", "imag(zin)")
+WAKE_COLUMNS = ("time", "pd_low", "ready_low", "cm_low", "cm_high")
 
 
 def figures(path):
     text = Path(path).read_text()
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
-
-
-def complex_pair(columns, name):
-    return columns[f"real({name})"] + 1j * columns[f"imag({name})"]
 
 
 def corner_files(run, bench, name):
@@ -58,12 +48,12 @@ def style(axis, xlabel, ylabel):
 
 # TRANSIMPEDANCE AND INPUT IMPEDANCE
 def frequency_plots(run, out):
-    records = {c: table(p) for c, p in corner_files(run, "ac", "ac.txt").items()}
+    records = {c: read_table(p, AC_COLUMNS) for c, p in corner_files(run, "ac", "ac.txt").items()}
 
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     for corner, columns in records.items():
         megahertz = columns["frequency"] / 1e6
-        zt = 20 * np.log10(np.abs(complex_pair(columns, "zt")))
+        zt = 20 * np.log10(np.abs(complex_column(columns, "zt")))
         axis.semilogx(megahertz, zt, color=COLOURS[corner], label=corner, linewidth=1)
     axis.axvspan(*WINDOW_MHZ, color="tab:green", alpha=0.12, label="f3 window")
     axis.axvline(BLOCKER_MHZ, color="grey", linestyle="--", linewidth=0.8, label="6 MHz")
@@ -78,7 +68,7 @@ def frequency_plots(run, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner, columns in records.items():
         megahertz = columns["frequency"] / 1e6
-        axis.loglog(megahertz, np.abs(complex_pair(columns, "zin")), color=COLOURS[corner], label=corner,
+        axis.loglog(megahertz, np.abs(complex_column(columns, "zin")), color=COLOURS[corner], label=corner,
                     linewidth=1)
     axis.axhline(40, color="grey", linestyle="--", linewidth=0.8, label="40 ohm")
     axis.axvline(BLOCKER_MHZ, color="grey", linestyle=":", linewidth=0.8)
@@ -92,7 +82,7 @@ def frequency_plots(run, out):
 
 # NOISE
 def noise_plot(run, out):
-    spectra = {c: table(p) for c, p in corner_files(run, "noise", "noise_spectrum.txt").items()}
+    spectra = {c: read_table(p, ("frequency", "inoise_spectrum")) for c, p in corner_files(run, "noise", "noise_spectrum.txt").items()}
     shares = figures(run / "spec" / "noise" / "typical" / "post.log")
     blocks = {name[len("share_"):-len("_pa")].replace("_", " "): value
               for name, value in shares.items() if name.startswith("share_")}
@@ -119,7 +109,7 @@ def noise_plot(run, out):
 
 # WAKE-UP
 def wake_plot(run, out):
-    columns = table(run / "spec" / "system" / "typical" / "system.txt")
+    columns = read_table(run / "spec" / "system" / "typical" / "system.txt", WAKE_COLUMNS)
     microseconds = columns["time"] * 1e6
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     upper.plot(microseconds, columns["pd_low"], color="grey", label="pd", linewidth=1)

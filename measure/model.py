@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.response import rejection_db
-from measure.waves import MeasureError, complex_column, figure, read_table, run_dir
+from measure.waves import MeasureError, complex_column, figure, read_table, run_dir, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "citra_tia.osdi"
@@ -45,14 +45,10 @@ Cfwn fon 0 100f"""},
 
 def at(freq, values, target):
     """Complex or real values at target, interpolated on log frequency."""
-    freq = np.asarray(freq, dtype=float)
-    if not freq[0] <= target <= freq[-1]:
-        raise MeasureError(f"{target:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
     values = np.asarray(values)
-    logf = np.log(freq)
     if np.iscomplexobj(values):
-        return complex(np.interp(math.log(target), logf, values.real), np.interp(math.log(target), logf, values.imag))
-    return float(np.interp(math.log(target), logf, values))
+        return complex(value_at(freq, values.real, target), value_at(freq, values.imag, target))
+    return value_at(freq, values, target)
 
 
 def lag_at(freq, values, target):
