@@ -1,15 +1,24 @@
 """Estimated wire loads of a schematic, from the device width attached to each net.
 
     python3 -m design.wire_loads factor SCHEMATIC EXTRACTED CELL
-        prints, for each internal net of the drawn cell, the extracted wiring capacitance, the
-        attached device width and their ratio, and the ratio over all those nets
-    python3 -m design.wire_loads loads SCHEMATIC CELL FF_PER_UM
-        prints one capacitor to vss a net, FF_PER_UM times the attached device width
+        prints, for each internal net of the drawn cell, the extracted wiring capacitance and the
+        attached device width, then a least-squares line through them
+    python3 -m design.wire_loads loads SCHEMATIC CELL
+        prints one capacitor to vss for each internal net, from that line
+    python3 -m design.wire_loads wired SCHEMATIC CELL
+        prints the schematic with those capacitors added, for simulating a drawn cell's schematic
 """
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+import numpy as np
+
+# Line through the 17 internal nets of the drawn differentiator, X left out (it carries C_M's
+# plate): routing sets most of a net's load, the devices' width little of it.
+FIXED_FF = 108
+PER_UM_FF = 0.054
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -43,11 +52,16 @@ def subcircuit(path, cell):
 
 
 def attached_width(lines):
-    """Device width in um on each net: drain, gate and source of every MOSFET, once a device."""
+    """Device width in um on each net: drain, gate and source of every MOSFET, once a device.
+    Nets that reach only resistors and capacitors are listed with no width."""
     width = defaultdict(float)
     for line in lines:
         words = line.split()
-        if not words[0].upper().startswith("X") or "fet" not in line:
+        if not words[0].upper().startswith("X"):
+            continue
+        if "fet" not in line:
+            for net in words[1:3]:
+                width[net] += 0.0
             continue
         params = dict(w.split("=", 1) for w in words if "=" in w)
         total = number(params["w"]) * number(params.get("m", "1"))
@@ -68,6 +82,12 @@ def extracted_wiring(lines):
     return wiring
 
 
+def wire_loads(ports, lines):
+    width = attached_width(lines)
+    return [f"C{net}_wire {net} vss {FIXED_FF + PER_UM_FF * width[net]:.3g}f"
+            for net in sorted(width) if net not in ports and net not in ("vdd", "vss")]
+
+
 def main(argv):
     if len(argv) == 5 and argv[1] == "factor":
         ports, schematic = subcircuit(argv[2], argv[4])
@@ -79,18 +99,20 @@ def main(argv):
         print(f"{'net':10} {'wiring fF':>10} {'width um':>9} {'fF/um':>6}")
         for net in nets:
             print(f"{net:10} {wiring[net]:10.1f} {width[net]:9.1f} {wiring[net] / width[net]:6.2f}")
-        total_c = sum(wiring[n] for n in nets)
-        total_w = sum(width[n] for n in nets)
-        print(f"{'all':10} {total_c:10.1f} {total_w:9.1f} {total_c / total_w:6.2f}")
+        fitted = [n for n in nets if not n.startswith("x_")]
+        slope, fixed = np.polyfit([width[n] for n in fitted], [wiring[n] for n in fitted], 1)
+        print(f"line through {len(fitted)} nets, x left out: {fixed:.0f} fF + {slope:.3f} fF/um")
         return 0
-    if len(argv) == 5 and argv[1] == "loads":
+    if len(argv) == 4 and argv[1] in ("loads", "wired"):
+        text = Path(argv[2]).read_text()
         ports, schematic = subcircuit(argv[2], argv[3])
-        factor = float(argv[4])
-        width = attached_width(schematic)
-        for net in sorted(width):
-            if net in ports:
-                continue
-            print(f"C{net}_wire {net} vss {factor * width[net]:.3g}f")
+        loads = "\n".join(wire_loads(ports, schematic)) + "\n"
+        if argv[1] == "loads":
+            print(loads, end="")
+            return 0
+        end = re.search(r"^\.ends\b.*$", text[text.index(f".subckt {argv[3]}"):], re.M | re.I)
+        cut = text.index(f".subckt {argv[3]}") + end.start()
+        print(text[:cut] + "\n* WIRE LOADS\n" + loads + text[cut:], end="")
         return 0
     print(__doc__.strip(), file=sys.stderr)
     return 2
