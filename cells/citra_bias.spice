@@ -36,4 +36,11 @@ XRbot vocm vss vss sky130_fd_pr__res_high_po w=1 l=163 ; 53 kohm
 XCvocm vocm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF filters switching kick-back, 0.13 us with 40 kohm
 Cvocm_wire vocm vss 100f
 
+* WIRE LOADS
+* 108 fF and 0.054 fF per um of attached device width a net, the line that the drawn
+* differentiator's extraction gives; written by python3 -m design.wire_loads loads
+Cen_b_wire en_b vss 109f
+Cnref_wire nref vss 112f
+Cvtop_wire vtop vss 108f
+
 .ends citra_bias

@@ -116,4 +116,32 @@ XMr_d rref rref vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=8.7 as=10.1
 XMr_sp x1p cm_rst rref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr_sn x1n cm_rst rref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* WIRE LOADS
+* 108 fF and 0.054 fF per um of attached device width a net, the line that the drawn
+* differentiator's extraction gives; written by python3 -m design.wire_loads loads
+Ccn_wire cn vss 378f
+Ccp_wire cp vss 378f
+Cedump_wire edump vss 153f
+Cen_b_wire en_b vss 108f
+Cetail_r_wire etail_r vss 164f
+Cetail_s_wire etail_s vss 164f
+Cgcm_wire gcm vss 171f
+Cgp_n_wire gp_n vss 138f
+Cgp_p_wire gp_p vss 138f
+Cnb_wire nb vss 112f
+Cpb_wire pb vss 110f
+Crref_wire rref vss 112f
+Crsrc_wire rsrc vss 120f
+Crst_b_wire rst_b vss 109f
+Csedump_wire sedump vss 110f
+Csense_wire sense vss 151f
+Csgcm_wire sgcm vss 110f
+Csln_wire sln vss 117f
+Cslp_wire slp vss 117f
+Ctail_wire tail vss 635f
+Cx1n_wire x1n vss 199f
+Cx1p_wire x1p vss 199f
+Czn_wire zn vss 108f
+Czp_wire zp vss 108f
+
 .ends

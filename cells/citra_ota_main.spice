@@ -142,4 +142,42 @@ XMr_on_p x1p rst_b rsp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2
 XMr_src_n rsn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=330 l=0.5 nf=66 ad=47.85 as=49.3 pd=349.2 ps=359.8
 XMr_on_n x1n rst_b rsn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
+* WIRE LOADS
+* 108 fF and 0.054 fF per um of attached device width a net, the line that the drawn
+* differentiator's extraction gives; written by python3 -m design.wire_loads loads
+Ccn_wire cn vss 270f
+Ccp_wire cp vss 270f
+Cdly_wire dly vss 108f
+Cdly_r_wire dly_r vss 108f
+Cedump_wire edump vss 142f
+Cen_b_wire en_b vss 108f
+Cetail_r_wire etail_r vss 154f
+Cetail_s_wire etail_s vss 154f
+Cgab_wire gab vss 111f
+Cgcm_wire gcm vss 155f
+Cgpn_wire gpn vss 141f
+Cgpp_wire gpp vss 141f
+Cgsh_wire gsh vss 109f
+Cgsh_b_wire gsh_b vss 109f
+Cnab_wire nab vss 115f
+Crsn_wire rsn vss 126f
+Crsp_wire rsp vss 126f
+Crst_b_wire rst_b vss 109f
+Csedump_wire sedump vss 110f
+Csedump1_wire sedump1 vss 108f
+Csedump2_wire sedump2 vss 108f
+Csedump3_wire sedump3 vss 108f
+Csense_wire sense vss 140f
+Csgcm_wire sgcm vss 110f
+Csgcm1_wire sgcm1 vss 108f
+Csgcm2_wire sgcm2 vss 108f
+Csgcm3_wire sgcm3 vss 108f
+Csln_wire sln vss 114f
+Cslp_wire slp vss 114f
+Ctail_wire tail vss 507f
+Cx1n_wire x1n vss 166f
+Cx1p_wire x1p vss 166f
+Czn_wire zn vss 108f
+Czp_wire zp vss 108f
+
 .ends
