@@ -89,6 +89,14 @@ XRgh_n hb gh_n vss sky130_fd_pr__res_high_po w=0.35 l=50
 XMrst_p gp_p cm_rst ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 XMrst_n gp_n cm_rst ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 
+* LAG ON Q
+* q rang near 230 to 370 MHz at large signal. A series RC to vss puts a pole near 70 MHz and
+* a zero near 140 MHz on it.
+XRlag_p q_p lq_p vss sky130_fd_pr__res_high_po w=0.69 l=19 ; 9.5 kohm
+XClag_p lq_p vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 ; 0.12 pF, bottom plate on vss
+XRlag_n q_n lq_n vss sky130_fd_pr__res_high_po w=0.69 l=19 ; as Rlag_p
+XClag_n lq_n vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 ; as Clag_p
+
 * WAKE-UP PRECHARGE
 * During reset 100 uA more flows into each X, which brings X to its operating point well
 * inside the reset phase. The boost loop holds X, so the NMOS mirror takes the extra current.

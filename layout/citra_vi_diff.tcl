@@ -230,6 +230,32 @@ proc resistor {kind w l segments x ybottom net_a net_b} {
     return $yt
 }
 
+# Lag on q: Rlag stands at x with q at its foot, and its MIM sits right above its lq end, so lq is
+# a via stack and a short metal4 strap into the top plate. The offsets are the MIM generator's (top
+# plate centred 0.73 um left of the origin). Other metal3 must stay 1.2 um clear of a bottom
+# plate, hence the 2 um gap above the via stack.
+proc lag {s x ybottom} {
+    global trunk lag_length lag_mim res069
+    dict set trunk lq_$s $x
+    set yl [resistor $res069 0.69 $lag_length 1 $x $ybottom q_$s lq_$s]
+    set mim [gen sky130_fd_pr__cap_mim_m3_1 w $lag_mim l $lag_mim]
+    set half [expr {$lag_mim / 2.0}]
+    set cx [expr {$x + 0.73}]
+    set cy [expr {$yl + 2.0 + $half}]
+    place $mim $cx $cy
+    via 3 $x $yl
+    rect metal3 [expr {$x - 0.3}] [expr {$yl - 0.23}] [expr {$x + 0.3}] [expr {$yl + 0.23}] ;# met3.6 area
+    rect metal4 [expr {$x - 0.5}] [expr {$yl - 0.23}] [expr {$x + 0.5}] [expr {$cy - $half + 0.5}]
+
+    # bottom plate to vss from the plate's margin right of capm
+    set xv [expr {$cx + $half - 0.18}]
+    set yv [expr {$cy - $half + 0.4}]
+    set tx [dict get $trunk vss]
+    while {![free [expr {min($xv, $tx)}] [expr {max($xv, $tx)}] $yv]} { set yv [expr {$yv + 0.1}] }
+    via 2 $xv $yv
+    tap_trunk vss $xv $yv
+}
+
 # CELL
 cellname create citra_vi_diff
 load citra_vi_diff
@@ -321,20 +347,24 @@ proc side {s} {
     tapstrip n vdd [expr {$xc - 3}] [expr {$xc + 3}] [expr {$top + 0.9}]
     rect nwell [expr {$xc - 34}] $well0 [expr {$xc + 34}] [expr {$top + 1.6}]
 
-    # resistors: Ra, Rgn, Rq, Rgp, Rgh
+    # resistors: Ra, Rgn, Rq, Rgp, Rgh, then the lag above Rq
     set x $resx($s)
     set r $::res069
     resistor $r 0.69 8 1 $x 4 vdd a_$s
     resistor $r 0.69 50 2 [expr {$x + 3}] 6.5 gn_$s gref
-    resistor $r 0.69 19 1 [expr {$x + 9}] 9 q_$s vss
+    set rq_top [resistor $r 0.69 19 1 [expr {$x + 9}] 9 q_$s vss]
     set r $::res035
     resistor $r 0.35 50 2 [expr {$x + 12}] 11.5 ibias gp_$s
     resistor $r 0.35 50 1 [expr {$x + 18}] 16.5 hb gh_$s
+    # 5.8 um above Rq clears both sides' row tracks, so the two lags sit at one height
+    lag $s [expr {$x + 9}] [expr {$rq_top + 5.8}]
     return $top
 }
 
 set res069 sky130_fd_pr__res_high_po_0p69
 set res035 sky130_fd_pr__res_high_po_0p35
+set lag_length 19 ;# Rlag, 9.5 kohm
+set lag_mim 7.6 ;# Clag, 0.12 pF
 set side_top [side p]
 side n
 
