@@ -4,7 +4,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test check signoff typical op-listings mismatch crossings layout layout-png datasheet-plots clean
+.PHONY: all build test check signoff typical op-listings mismatch crossings burst-schematic layout layout-png datasheet-plots clean
 
 all: build
 
@@ -107,6 +107,26 @@ crossings: build
 	$(call record_benches,design/crossings.toml,$(CROSSING_BLOCKS),$(CROSSINGS),--schematic,crossings/blocks)
 	$(call record_benches,design/crossings.toml,ac stb,$(CROSSINGS),,crossings/filter)
 	grep -h "^[a-z_]* [a-z_]*: \|^row" build/crossings/blocks.log build/crossings/filter.log
+
+# The burst bench at the five corners with every cell simulated from its schematic and wire loads.
+# LVS refuses ideal capacitors in a drawn cell's schematic, so the differentiator's loaded copy is
+# generated in build/wired beside copies of the other three cells.
+BURST_CORNERS := typical slow_hot slow_cold fast_cold fast_hot
+WIRED := $(foreach cell,citra_bias citra_ota_main citra_ota_fb citra_vi_diff,build/wired/$(cell).spice)
+
+build/wired/citra_vi_diff.spice: cells/citra_vi_diff.spice design/wire_loads.py
+	mkdir -p $(@D)
+	$(PYTHON) -m design.wire_loads wired $< citra_vi_diff > $@.tmp
+	mv $@.tmp $@
+
+build/wired/%.spice: cells/%.spice
+	mkdir -p $(@D)
+	cp $< $@
+
+burst-schematic: JOBS = 4
+burst-schematic: build $(WIRED)
+	$(call record_benches,signoff/citra.toml,burst,$(BURST_CORNERS),--schematic -D schematics=build/wired,burst_schematic)
+	grep -h "^burst [a-z_]*: \|^row" build/burst_schematic.log
 
 # The datasheet's curves from the records of one run of signoff/citra.toml (RUN, by default the
 # last `make check` or `make signoff` here)
