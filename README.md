@@ -5,18 +5,22 @@ the differential current of a passive mixer and turns it into a differential vol
 60 dBohm (500 ohm per side) in a 2 MHz channel. The filter is a first-order RF || CF
 transimpedance stage whose feedback also holds an active path, a biquad around a feedback
 amplifier driving a V-I differentiator. Together they give a third-order inverse Chebyshev
-response that rejects a 6 MHz blocker. A SystemVerilog sequencer brings the macro out of
-power-down. One row is missed by the circuit in the CI run of e99ef2a, with the
-differentiator extracted: the -3 dB bandwidth at slow_hot and fast_cold (1.57 and 2.71 MHz
-against 1.6 to 2.6 MHz, out of reach of the kit's RC spread without trim). Every other row is
-met, among them the Verilog-A model's agreement with the transistors (0.24 dB at worst against
-1.5 dB) and the sequencer's bench, reset test and routed timing. signoff/pending lists each open
-item with its reason, with design items beside the rows: the boost loop's 50 degrees (48.1 at
-slow_cold), its ringing under a blocker-level drive, its oscillation after the reset at
-slow_cold and fast_cold when the differentiator is simulated from its schematic, and the main
-loop's 44.2 degrees at the slow_devices_low_rc crossing (Corner crossings). A lag in the boost
-loop ends the ringing and the oscillation but costs the outer loop's gain margin, so it is not
-in the cell (design notes, V-I differentiator). The datasheet is doc/datasheet.md.
+response that rejects a 6 MHz blocker on the rebound above its notch. A SystemVerilog sequencer
+brings the macro out of power-down. In the CI run of e99ef2a, with the differentiator extracted,
+the circuit misses one row, the -3 dB bandwidth at slow_hot and fast_cold (1.57 and 2.71 MHz
+against 1.6 to 2.6 MHz), which the kit's RC spread puts out of reach without trim. It also
+misses two stretch rows: the 26 dB rejection at 6 MHz at typical and the project's 20 dB
+stopband from 6 to 30 MHz. Every other row is met, among them the Verilog-A model's agreement
+with the transistors (0.24 dB at worst against 1.5 dB) and the sequencer's bench, reset test and
+routed timing.
+
+signoff/pending lists each open item with its reason, with design items beside the rows: the
+boost loop's 50 degrees (48.1 at slow_cold), its ringing under a blocker-level drive, its
+oscillation after the reset at slow_cold and fast_cold when the differentiator is simulated from
+its schematic, and the main loop's 44.2 degrees at the slow_devices_low_rc crossing (Corner
+crossings). A lag in the boost loop ends the ringing and the oscillation but costs the outer
+loop's gain margin, so it is not in the cell (design notes, V-I differentiator). The datasheet
+is doc/datasheet.md.
 
 ```
             +---------------------- RF 500 ohm || CF 182 pF -----------------------+
@@ -100,7 +104,8 @@ about 28 minutes on 8 cores (the CI run of a5ed914): 21 minutes for the filter's
 its planted faults and 3 for the differentiator's configuration, which runs only the
 small-signal part of its block bench.
 Run alone, the model bench takes about 2.4 minutes for the five corners, seqsim a few seconds
-and seqflow about 2 minutes. The verdict is the last line of `signoff run`, and
+and seqflow about 2 minutes. `make typical` takes about 1.6 minutes on one core once
+`make build` has been run (1 min 38 s on 9f48ca4). The verdict is the last line of `signoff run`, and
 the pending list is printed after it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending with its reason. The results table of the
 filter is written to build/signoff/citra/spec/table.md.
@@ -118,9 +123,15 @@ high poly resistance and high MIM capacitance, fast corners pair ff devices with
 
 One bench at one corner is rerun with `signoff sim signoff/citra.toml BENCH --corner CORNER`
 (add `--schematic` to simulate the differentiator's schematic instead of its extracted
-netlist). The system bench wakes two copies of the macro from one sequencer. The next stage's
-bias node of the _low copy starts at 0 V and that of the _high copy at vdd, so their figures
-show the output common mode pulled from either rail before ready.
+netlist). BENCH is a filter bench (ac, blocker, burst, noise, system, idle, stb, startup,
+offset), a block bench (bias_block, amp_main, amp_feedback, differentiator, seq_cosim,
+seq_cells), the sequencer's seqsim or seqflow, which run once at no SPICE corner, or model.
+
+Every filter bench loads each output with 1 pF to ground and 10 kohm of poly resistor
+(res_high_po) to the next stage's bias node, which is held at 0.7 V. The system bench wakes two
+copies of the macro from one sequencer. The bias node of the _low copy starts at 0 V and that of
+the _high copy at vdd, and both ramp to 0.7 V after release, so their figures show the output
+common mode pulled from either rail before ready.
 
 Tools: ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, Yosys,
 OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, OpenVAF, Magic with the SKY130 PDK under
@@ -151,7 +162,7 @@ design/synthesis.py.
 | rtl/, syn/, mk/ | the sequencer, its d_cosim shell, its Yosys synthesis and the writer of its kit-cell netlist |
 | flow/ | the sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
 | model/ | the Verilog-A model of the active blocks (OpenVAF), the model filter's netlist and the block decks that the model bench fits its parameters from |
-| benches/ | ngspice decks: ac, blocker, noise, system, idle, stb, startup, offset, and block benches in benches/blocks/; the sequencer's SystemVerilog bench and its model of the analog top in benches/seq/ |
+| benches/ | ngspice decks: ac, blocker, burst, noise, system, idle, stb, startup, offset, and block benches in benches/blocks/; the sequencer's SystemVerilog bench and its model of the analog top in benches/seq/ |
 | measure/ | the Python measurements run after each deck; tests/ holds their tests, and tests/faults/ the planted faults |
 | design/ | the ideal synthesis of the feedback network, the network tuner and its loop deck, the kit's RC spread and the corner crossings |
 | doc/ | the datasheet and its curves (doc/plots.py), design review, design notes, mismatch and crossings records, the layout picture, and in doc/op/ the operating points at slow_cold, written by `make op-listings` from the block benches |
