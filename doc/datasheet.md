@@ -3,11 +3,14 @@
 CITRA is the baseband filter of a duty-cycled 2.4 GHz receiver, a hard macro on SKY130 at 1.8 V.
 It takes the differential current of a passive mixer at two virtual grounds and gives a
 differential voltage at 60 dBohm (500 ohm per side) in a 2 MHz channel. Its response is a
-third-order inverse Chebyshev low-pass, with a notch that rejects a blocker at 6 MHz by 21 dB or
-more at every corner. A first-order RF || CF stage around the main amplifier carries the band,
-and an active path in its feedback (a biquad around the feedback amplifier, driving a V-I
-differentiator) returns the blocker current to the virtual grounds. A power-down pin stops every
-bias current, and a SystemVerilog sequencer clocked at 32 MHz wakes the filter in 2.3 us.
+third-order inverse Chebyshev low-pass. The notch, the zero of the transimpedance, lies between
+3.0 MHz (slow_hot) and 5.1 MHz (fast_cold) over the corners and at 3.8 MHz at typical (ac bench
+at the five corners on commit 9f48ca4). A blocker at 6 MHz falls on the notch's rebound, where
+the CI run of e99ef2a rejects it by 21 dB or more at every corner. A first-order RF || CF stage
+around the main amplifier carries the band, and an active path in its feedback (a biquad around
+the feedback amplifier, driving a V-I differentiator) returns the blocker current to the virtual
+grounds. A power-down pin stops every bias current, and a SystemVerilog sequencer clocked at 32
+MHz wakes the filter in 2.3 us.
 
 ## Block diagram
 
@@ -48,7 +51,7 @@ bias current, and a SystemVerilog sequencer clocked at 32 MHz wakes the filter i
 | temperature | -40 | 27 | 85 | C |
 | reference current into iref | | 10 | | uA |
 | wake-up clock | | 32 | | MHz |
-| load on each output | | 1 pF and the next stage's input | | |
+| load on each output | | 1 pF to ground and 10 kohm of poly resistor (res_high_po) to the next stage's bias node at 0.7 V | | |
 | source at each input | | Norton current, 1 Mohm | | |
 
 The five corners pair the devices with the passives and the supply: typical (tt, 1.8 V, 27 C),
@@ -82,12 +85,12 @@ max are over the corners that the row is judged at, and typ is the typical corne
 | phase margin, differentiator's gain boost | | 48.1 | 71.0 | 78.4 | at least 45 | deg | E |
 | gain margin, worst of six loops | | 6.07 | 7.46 | 7.76 | at least 6 (project's row) | dB | E |
 | bias start-up | branch error 2 us after a 1 us supply ramp | 0.03 | 0.51 | 0.73 | at most 5 | pct | E |
-
 | model against transistors, 6 MHz rejection | absolute difference at the same corner | 0.013 | 0.013 | 0.238 | at most 1.5 | dB | M |
 | sequencer, failed checks | seqsim, 306 checks | | 0 | | 0 | | L |
 | sequencer, output bits unknown after reset | Icarus, four-state | | 0 | | 0 | | L |
 | sequencer, route violations | stock OpenROAD flow, sky130_fd_sc_hd | | 0 | | 0 | | L |
-| sequencer, worst setup and hold slack | 32 MHz, slow and fast Liberty, 5% derate | 0.149 (hold) | | 14.87 (setup) | at least 0 | ns | L |
+| sequencer, worst setup slack | 32 MHz, slow and fast Liberty, 5% derate | | 14.87 | | at least 0 | ns | L |
+| sequencer, worst hold slack | 32 MHz, slow and fast Liberty, 5% derate | | 0.149 | | at least 0 | ns | L |
 
 Source M is the Verilog-A model (model/citra_tia.va, compiled by OpenVAF) with its parameters
 taken at the same corner from the blocks' own simulations, against the transistor filter in the
