@@ -363,8 +363,8 @@ proc side {s} {
 
 set res069 sky130_fd_pr__res_high_po_0p69
 set res035 sky130_fd_pr__res_high_po_0p35
-set lag_length 4.8 ;# Rlag, 2.4 kohm
-set lag_mim 9.2 ;# Clag, 0.18 pF
+set lag_length 3.2 ;# Rlag, 1.6 kohm
+set lag_mim 10.6 ;# Clag, 0.24 pF
 set side_top [side p]
 side n
 
