@@ -95,7 +95,7 @@ def main(argv):
         width = attached_width(schematic)
         wiring = extracted_wiring(extracted)
         rails = {"vdd", "vss"}
-        nets = sorted(n for n in width if n not in ports and n not in rails and n in wiring)
+        nets = sorted(n for n in width if n not in ports and n not in rails and n in wiring and width[n] > 0)
         print(f"{'net':10} {'wiring fF':>10} {'width um':>9} {'fF/um':>6}")
         for net in nets:
             print(f"{net:10} {wiring[net]:10.1f} {width[net]:9.1f} {wiring[net] / width[net]:6.2f}")
