@@ -308,8 +308,8 @@ amp_feedback) at the corners named.
        5.47 dB against the project's 6 (stb, scratch copy with the lines added to the extracted
        netlist), so it is not in the cell. The boost loop and the outer loop trade 15 to 21
        degrees for a dB (design notes, V-I differentiator).
-     - blocker_desensitisation (blocker) at every corner; signoff/pending
-       (differentiator_ringing)
+       Later fixed with a stronger lag (row 37), with the loops recentred for it (row 40).
+     - blocker_desensitisation (blocker) at every corner; the burst rows
    * - 30
      - At acab9a2 the amp_feedback and amp_main benches hang a differentiator directly on the
        biquad's outputs, with no R_iso, and the differentiator bench drives the cell from 50 ohm.
@@ -389,9 +389,8 @@ amp_feedback) at the corners named.
        to vss end it at fast_cold only. It is the loop of row 29, whose repair
        needs the cell and its layout changed.
        The lag on q of row 29 ends it at slow_cold and fast_cold (startup, schematic), at the
-       cost in the outer loop given there.
-     - nothing gates it: the start-up bench's bias figure reads the oscillating branch at two
-       instants; signoff/pending (differentiator_ringing)
+       cost in the outer loop given there. Later fixed by the lag of row 37 (row 39).
+     - make burst-schematic, which releases cm_rst in its record
    * - 36
      - The faster main amplifier (600 um output stage, 4.35 pF) costs the main loop its margin
        at the corner crossings: 44.2 degrees at slow_devices_low_rc, where it had 56.6, and a
@@ -402,7 +401,63 @@ amp_feedback) at the corners named.
      - Not fixed. 4.7 pF holds the main loop at 47.8 degrees at that crossing but leaves the
        outer loop 5.96 dB at fast_hot, a sign-off corner, and an Rz of 130 ohm took the main
        loop's gain margin to 2.7 dB at fast_devices_high_rc.
+       With the wire loads and the recentring of row 40 the main loop keeps 46.7 degrees at
+       slow_devices_low_rc, and the worst gain margins at the crossings move to the biquad's
+       own loop at the cold crossings at 1.98 V (make crossings).
      - make crossings; signoff/pending (crossing_loop_margins)
+   * - 37
+     - The specified blocker starts a limit cycle that outlives it. At slow_cold, differentiator
+       extracted, the start-up bench with cm_rst released at 0.3 us, the clamp at 0.8 us and a
+       300 uA-peak 6 MHz blocker from 1.0 to 2.0 us at a 0.05 ns step: q swings 1.44 V peak to
+       peak near 233 MHz and still 1.41 V 0.6 us after the blocker, the outputs carry 77 mV
+       above 100 MHz and the supply current stays 0.7 mA up. At fast_cold the blocker bench at a
+       0.05 ns step oscillates for its whole record (9.3 mV at 273 MHz). The CI run of
+       713019e's blocker record at slow_cold, at its 2 ns step, carries 5.5 mV near 238 MHz,
+       while the tone row reads 0.26 dB. Simulated.
+     - serious
+     - A series RC of 1.6 kohm and 0.24 pF from each q to vss, which leaves the fast path a
+       seventh of its gain above 400 MHz, in the cell and its layout. The burst bench read 81 mV
+       during and 77 mV after the burst at slow_cold before it (at af24816) and 0.69 and
+       0.004 mV with it (design notes, V-I differentiator, with the lags tried).
+     - burst rows (burst bench, five corners, differentiator extracted); make burst-schematic
+   * - 38
+     - Every stability row is small signal at the quiescent point, where the class AB mirrors
+       idle at 8 uA. At the blocker's peaks their gm is five to ten times larger, and the only
+       closed-loop check was a 20 uA kick. The blocker row reads only the tone. Worked from the
+       rows and the benches.
+     - serious
+     - The burst bench starts from a DC point with cm_rst and the clamp asserted, releases them
+       in the sequencer's order, then switches a 300 uA-peak 6 MHz blocker on and off at zero
+       crossings, at a 0.05 ns step. Its measurement high-passes the whole record at 50 MHz
+       before windowing. Seven project rows judge the content after the release, during the
+       burst and after it, on the differential output and the common mode, and the supply
+       current's change. The stb rows stay for the small-signal loops.
+     - burst rows at every corner in CI
+   * - 39
+     - Quiet extracted, oscillating on the schematic: from the cm_rst release at slow_cold, with
+       the differentiator's schematic, q oscillates at 1.53 V peak to peak near 293 to 300 MHz
+       and is still 1.50 V at 1.5 us. The extracted cell is quiet only because of 80 to 250 fF
+       of wiring on q, gp, gh and a. Simulated.
+     - serious
+     - The lag of row 37, and the drawn cell's schematic is simulated with estimated wire loads
+       (design/wire_loads.py, build/wired). With both, the schematics are quiet after the
+       release, during the burst and after it at the five corners.
+     - make burst-schematic (doc/burst_schematic.md)
+   * - 40
+     - The amplifiers carry no wire loads, which the specification asks of every schematic.
+       With 0.25 fF per um of attached device width on their internal nodes, stb at fast_hot
+       gives 41.8 degrees in the main loop, 5.81 dB of gain margin and 46.3 degrees in the main
+       common-mode loop. Simulated.
+     - serious
+     - Every internal net of the main and feedback amplifiers and the bias carries 108 fF plus
+       0.054 fF per um of attached width, the line through the drawn differentiator's extracted
+       nets (design notes, Wire loads and the loops recentred). With them and the lag, the
+       loops were recentred: main Miller capacitors 4.7 pF, Rcx 172 ohm, feedback amplifier
+       Rz 150 ohm, and a PTAT line for the differentiator, which gives the outer loop 1 dB at
+       fast_hot. Every phase margin keeps 48.5 degrees and every gain margin 6.18 dB at the five
+       corners, but not at the crossings, and rejection at slow_hot fell from 21.1 to 20.9 dB.
+     - stb and ac rows at every corner; make crossings; signoff/pending (crossing_loop_margins,
+       rejection_margin)
 
 Cases worked in the first two readings that held: tail headroom at slow_cold (67, 58 and 62 mV
 above Vdsat), VOCM wake-up (0.27 us time constant, settled before ready), the 29.5 uA of the bench

@@ -62,6 +62,8 @@ that showed them.
   of rejection at slow_hot and 21.9 dB at typical, and the biquad's own loop keeps 48.1 degrees
   or more (ac and stb, five corners, CI run of 57e3627). The stopband from 6 to 30 MHz stays at
   14.2 to 19.0 dB, short of the 20 dB stretch row, because the amplifiers run out above 20 MHz.
+  Rcx has been 172 ohm since the loops were recentred for the lag on q (Wire loads and the
+  loops recentred).
 - **The filter rang near 59 MHz with the differentiator on the biquad's outputs.** The boost
   loop leans on the impedance that drives C_M, and the class AB outputs are low there. A
   res_high_po of about 100 ohm in each line (citra_isolation) removed the ringing (stb kick,
@@ -108,6 +110,53 @@ that showed them.
   the first cut's feedback amplifier peaked near 300 MHz, and the biquad's own loop came within
   1.4 dB of oscillating at slow_cold. 20 pF MIMs from each output to vss brought it to
   51 degrees. The class AB amplifier has no such capacitors.
+
+## Wire loads and the loops recentred
+
+The amplifiers and the bias are not drawn yet, so their schematics carry an estimated load on
+every internal net, and the differentiator's schematic gets the same estimate when it is
+simulated in place of its extraction (make burst-schematic). The estimate is read from the drawn
+differentiator: `python3 -m design.wire_loads factor` sums the extracted capacitance on each
+internal net and the width of the devices attached to it, and fits a line through the 17 nets
+that carry devices, X left out because it holds C_M's plate. The line is 108 fF plus 0.054 fF
+per um of attached width (109 fF and 0.055 fF/um on the redrawn cell with the lag). Routing
+sets most of a net's load, so a narrow gate net such as gh carries 112 fF and the 276 um
+boost net a 78 fF. The ratio of the sums is 0.96 fF/um, but most of that is the fixed part, and
+scaled by width it would put 2.9 pF on the main amplifier's 3 mm cascode nodes where the line
+gives 270 fF. The loads are written into each cell by `python3 -m design.wire_loads loads`.
+
+- **The wire loads took the loops under their targets.** With the loads in the three undrawn
+  cells and the lag below in the differentiator, the main loop fell to 45.0 degrees at
+  fast_cold, the main common-mode loop to 46.1 degrees at slow_cold, and the outer loop's gain
+  margin to 5.39 dB at fast_hot (stb, five corners, differentiator extracted with the lag lines
+  added, on a scratch copy of 85438ea). The main amplifier's Miller capacitors went from 4.35 to
+  4.7 pF, which gave 48.5 degrees in both main loops and cost 0.1 dB of outer gain margin.
+- **The outer loop's gain margin came back through the feedback amplifier's zero.** Raising
+  the feedback amplifier's Rz from 100 to 190 ohm lends the outer loop phase near 33 MHz and
+  bought 0.6 dB of its gain margin at fast_hot with no loss of rejection, where a larger Miller
+  capacitor, a larger Rcx and larger isolation resistors each cost about a dB of rejection, or
+  the burst's quiet, for each dB. Rz peaks with the x1 capacitance near 300 MHz, and 200 ohm
+  left the biquad's own loop 6.4 dB of gain margin at slow_cold (stb, scratch copies of
+  85438ea). With 190 ohm, Cc of 8.4 pF and Rcx of 172 ohm, the five corners kept 48.2 degrees
+  and 6.04 dB at worst, but rejection at slow_hot fell to 20.4 dB (ac and stb at 72b3bb8,
+  differentiator extracted), and at the cold crossings at 1.98 V the biquad's own loop kept
+  only 5.0 and 5.3 dB (make crossings at 15fcb9c).
+- **The differentiator costs the outer loop 5 dB.** With an ideal differentiator (30 pF into a
+  grounded X, copied twice) in the stb deck in place of the extracted cell, the outer loop's gain
+  margin at fast_hot is 11.2 dB against 6.04 dB (scratch copy of 72b3bb8). X's impedance near
+  33 MHz lags the returned current. At a fixed current the boost loop is fastest when cold, where
+  it rings at the blocker's peaks, and slowest when hot, where the outer loop needs it.
+- **A PTAT line for the boost loop.** The differentiator's 50 uA line now comes from a beta
+  multiplier in the bias cell (weak-inversion pair at 1:8 with 7 kohm), 35 uA at slow_cold,
+  49 uA at slow_hot, 51 uA at fast_cold and 69 uA at fast_hot. An ideal PTAT source in its place
+  first gave the outer loop 0.5 dB more at fast_hot and left the burst at slow_cold quiet (0.89
+  mV). The multiplier gave 1.0 dB, and that margin went back into the feedback amplifier (7.5 pF,
+  Rz 150 ohm): rejection at slow_hot rose from 20.4 to 20.9 dB, the biquad's own loop at the cold
+  crossings from 5.0 to 7.6 dB, and the five corners keep 48.5 degrees and 6.18 dB at worst (ac
+  and stb at f63c823). A kick from nref that stayed on started the line only 2 us after the ramp
+  at slow_cold, after the reset, and the boost branches 5 us after it (startup, scratch copy), so
+  the start-up device now turns off once nptat carries current. The line costs nothing in
+  power-down, where en_b holds nptat and st low and pp high.
 
 ## Amplifiers
 
@@ -197,70 +246,49 @@ that showed them.
   error at 6 MHz grew past 10% at some corners, so the slow path to the NMOS mirror was made
   stronger. The cell's schematic follows the layout (unit MIMs, finger counts, L of 0.35 um for
   the switches) and carries no wire loads of its own.
-- **The boost loop rings under the blocker (open).** At a blocker peak the PMOS or helper mirror
-  carries about 150 uA, its gm rises five to ten times, and the fast path rang near 370 MHz (1.8 V
-  peak to peak at q at fast_cold, the cell's schematic alone through the isolation resistors at a
-  0.05 ns step). Loading q with 1.2 kohm in series with 1.7 pF to vss removed the ringing in the
-  cell up to 225 uA a side at fast_cold and typical, but in the filter at fast_cold (stb,
-  differentiator extracted) the boost loop's margin fell from 63 to 24 degrees and the outer
-  loop's gain margin from 6.8 to 2.2 dB, so the network was dropped. 1 kohm of source degeneration
-  on every helper and PMOS mirror device held the cell quiet at 150 uA a side but not at 225 uA
-  (460 MHz, 0.7 V peak to peak at q), and 2 kohm cost the mirrors their headroom. The blocker
-  bench at its 2 ns step read 2.08 dB at fast_cold with the earlier network and reads 0.18 dB now
-  (CI run of 01711e3), so it neither shows nor rules out the ringing. The item stays open in
-  signoff/pending.
+- **The blocker started a limit cycle in the boost loop.** At a blocker's peaks the PMOS or
+  helper mirror input carries about 135 uA against 8 uA at rest, its gm rises five to ten times,
+  and above C_M's corner X sees only the isolation resistor, so the fast path's crossover climbs
+  into the poles at q, a and the mirror gates near 250 to 400 MHz. Once the loop rings, its own
+  swing holds the gm up. In the burst bench at slow_cold the differential output carried 81 mV
+  peak to peak above 50 MHz during the burst and 77 mV after it, and the supply current stayed
+  9.4% up (burst, differentiator extracted, at af24816). The stb rows saw none of it, since they
+  take the loop at its quiescent point.
+- **A lag on q bounds the loop.** A series RC from each q to vss makes a pole and a zero on q,
+  and above the zero the fast path keeps Rlag / (Rq + Rlag) of its gain. The attenuation at 250
+  MHz decides the ringing, and the pole's frequency decides what the outer loop pays near 33 MHz.
+  On the burst and stb benches at slow_cold, fast_cold and fast_hot (differentiator redrawn and
+  extracted for each, scratch copies of 9f48ca4 with the feedback amplifier's Cc at 8.0 pF and
+  Rz at 190 ohm and Rcx at 172 ohm, except the first row, which is 85438ea with the main
+  amplifier's 4.7 pF):
 
-- **The cell's schematic keeps oscillating after the reset (open).** In the start-up bench with
-  the differentiator's schematic, the boost loop breaks into a 294 MHz oscillation when cm_rst
-  falls and holds it, with 1.5 V peak to peak at q, 0.12 V at X and 55 mV on the filter's
-  outputs (startup, slow_cold, 0.05 ns step, schematic, at 5db7cdb). With the faster main
-  amplifier of 57e3627 it does the same at fast_cold. Typical stays quiet, and so does the
-  extracted cell at all five corners, whose wiring loads q and the mirror gates. The bias
-  start-up row reads the oscillating branch at two instants, so on the schematic its figure at
-  slow_cold depends on the phase. Isolation resistors of 85 or 70 ohm in place of 108 ohm end
-  the oscillation (startup at slow_cold, typical and fast_cold, schematic), but the outer loop's
-  gain margin then falls to 5.5 and 5.0 dB at fast_hot (loop deck, schematic), so the resistors
-  stay at 108 ohm. A 5 or 10 pF MIM from each of the cell's inputs to vss, which lowers the
-  drive impedance of C_M above the outer loop's band, ended it at fast_cold but not at
-  slow_cold (startup, schematic). This is the loop that rings under the blocker, and it stays
-  open in signoff/pending.
+  | Rlag, Clag | pole, zero (MHz) | burst content at slow_cold (mV) | outer gain margin at fast_hot (dB) |
+  |---|---|---|---|
+  | 9.5 kohm, 0.12 pF | 70, 140 | 29 | 5.28 |
+  | 2.4 kohm, 0.18 pF | 74, 370 | 7.9 | 6.04 |
+  | 1.2 kohm, 0.18 pF | 83, 740 | 4.4 | 6.03 |
+  | 1.6 kohm, 0.24 pF | 60, 410 | 0.69 | 5.76 |
 
-- **The boost loop's margin and the outer loop's gain margin are one trade (open).** The boost
-  loop crosses over at 40 MHz (fast_hot) to 117 MHz (slow_cold), 1.3 to 3.6 times the frequency
-  near 32 MHz where the outer loop reaches -180 degrees (stb, CI run of 7eb4b22), and above the
-  isolation resistors' zero its gain is nearly flat, so its margin and its ringing hang on its
-  gain between 100 and 400 MHz. Whatever lowers that gain also raises X's impedance near 30 MHz
-  (121 to 130 ohm at slow_hot with the lag below, differentiator bench) and lags the current
-  that the outer loop returns through C_M. Tried in scratch copies of 7eb4b22, with the differentiator's extracted
-  netlist and the lines added to it (stb and ac at the five corners), and on the schematic:
-  - A lag on q, 9.5 kohm in series with 0.12 pF a side (pole near 70 MHz, zero near 140 MHz,
-    half the fast path's gain above it): the boost loop keeps 57 degrees or more at every corner
-    and 9.3 dB of gain margin, the cell alone at fast_cold rings 17 mV peak to peak at q under
-    150 uA a side (76 mV without the lag, 1.8 V on the schematic without it), the schematic
-    start-up is quiet at slow_cold and fast_cold, and rejection is unchanged (21.13 dB at
-    slow_hot), but the outer loop's gain margin at fast_hot falls from 6.07 to 5.47 dB. With
-    64 fF in place of 0.12 pF it falls to 5.75 dB. The cell was drawn with the lag (DRC and LVS
-    clean), and both were taken back out.
-  - The lag with larger isolation resistors and a smaller Rcx, which keeps the rejection (21.13
-    and 21.11 dB): 140 and 130 ohm give 6.00 dB at fast_hot and 46 degrees at slow_cold, 160 and
-    120 ohm give 6.31 dB and 39 degrees.
-  - Isolation resistors of 160 ohm bypassed by 12 pF (no lag): 8.43 dB at fast_hot, but the
-    boost loop falls to 24 degrees at slow_cold and rejection to 20.61 dB.
-  - 20 or 40 kohm between Ch and the helper gates (schematic): the small-signal loops do not
-    move, since the helper idles off, and the ringing halves (0.79 and 0.92 V at q); the PMOS
-    mirror's half still rings.
-  - The wiring loads that the extraction finds on q, a, gp and gh, added one node at a time to
-    the schematic: each buys 2 to 5 degrees at slow_cold for 0.2 to 0.5 dB of the outer loop's
-    margin at fast_hot, which is why the extracted cell has 14 degrees more than its schematic
-    (48 against 34 at slow_cold) and 2 dB less outer margin.
-  Each buys boost margin at 15 to 21 degrees for a dB of the outer loop's, and from 48.1 degrees
-  and 6.07 dB no setting reaches 50 degrees with 6 dB. The boost loop's gain also moves about
-  6 dB with temperature (two gm times R stages at fixed currents), so it binds at slow_cold while
-  the outer loop binds at fast_hot. Two repairs are left, each with the lag after it: a faster
-  outer loop (amplifier speed near 30 MHz), or boost stages whose gain does not fall with
-  temperature (currents that rise with it). The boost loop's 50 degrees and the ringing stay in
-  signoff/pending; the figures of these trials come from the scratch copies and are not in the
-  tree.
+  The cell has 1.6 kohm and 0.24 pF. The outer loop's margin that it takes came back first
+  through the feedback amplifier's Miller capacitor (8.4 pF, 6.04 dB at 72b3bb8), and then
+  through a PTAT line for the boost loop (Wire loads and the loops recentred). Reducing only the
+  boost loop's gain would not do: the small-signal boost margin was already 48 to 78 degrees, and
+  the ringing needs the gain cut above 200 MHz where the peaks put it.
+- **Larger mirror ratio, tried.** N = 4 with C_M halved and the isolation resistors doubled
+  halves the input devices' peak current, and should leave the small-signal loops as they were.
+  On the extracted netlist with half the input fingers and half the C_M units removed, it took
+  the outer loop's gain margin at fast_hot from 5.28 to 3.63 dB and the boost loop there from 61
+  to 38 degrees (stb, scratch copy), so it was not drawn.
+- **Capacitors at the cell's inputs, tried again.** 5 or 10 pF from each cell input to vss,
+  which lowers the impedance that drives C_M above 100 MHz, took the boost loop to 37 and 28
+  degrees at slow_cold and made the burst worse (74 mV at slow_cold), with the lag in.
+- **Larger isolation resistors, tried again.** 150 ohm with the lag bought 0.65 dB of outer gain
+  margin, but the burst at slow_cold carried 17.6 mV during the blocker, because the fast path's
+  gain above C_M's corner grows with the isolation resistor.
+- **The schematic's oscillation after the reset.** With the cell's schematic and no wire loads
+  the boost loop oscillated near 294 MHz after cm_rst fell at slow_cold and fast_cold. With the
+  lag and the estimated wire loads, the schematic is quiet after the release at the five corners
+  (make burst-schematic, doc/burst_schematic.md).
 
 ## Model
 
@@ -316,6 +344,15 @@ that showed them.
 
 ## Benches and measurement
 
+- **Large-signal stability needs its own bench.** The blocker bench's 2 ns step aliased the boost
+  loop's 230 to 300 MHz limit cycle into its record, and its row reads only the tone, so it
+  passed on a filter that oscillated. The burst bench runs at a 0.05 ns step, starts from a DC
+  point with cm_rst and the clamp asserted so that the release is in its record, and judges the
+  content above 50 MHz. Its measurement filters the whole record, mirrored through its end
+  points, with a raised-cosine high-pass from 30 to 50 MHz before it cuts the windows, because a
+  brick-wall high-pass of a window that holds a fraction of the 500 kHz tone's period leaks
+  several mV just above the cut. A quiet filter reads a few uV, which signoff takes for a
+  missing unit prefix on an mV figure, so the bench lists its content figures as printed.
 - **The differentiator's configuration spent 14 minutes on transients it does not judge.** In
   the CI run of e99ef2a signoff/vi_diff.toml took 866 s, most of it in the block bench's noise,
   compression sweep and power-down transients on the extracted netlist with its loop copy, while

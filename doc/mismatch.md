@@ -9,21 +9,24 @@ mirror draws its own mismatch.
 
 `make mismatch` runs the ac bench with 30 fixed-seed samples (seed 2026) of the kit's mismatch
 models at typical and at slow_hot, the corner where rejection is lowest. The figures below are
-from that run at commit 57e3627 (build/mismatch/ac.log), with the differentiator extracted.
+from that run at commit f63c823 (build/mismatch/ac.log and the samples' ac records), with the
+differentiator extracted. The nominal column is the same run's ac bench without mismatch, and
+three sigma is taken about the samples' mean.
 
-| Figure | Corner | Nominal | Least sample | Greatest sample | Sigma | Nominal less 3 sigma |
-|---|---|---|---|---|---|---|
-| rejection at 6 MHz (dB) | typical | 21.87 | 21.53 | 22.18 | 0.192 | 21.30 |
-| rejection at 6 MHz (dB) | slow_hot | 21.12 | 20.85 | 21.37 | 0.155 | 20.65 |
-| -3 dB bandwidth (MHz) | typical | 2.02 | 2.00 | 2.05 | 0.015 | |
-| -3 dB bandwidth (MHz) | slow_hot | 1.57 | 1.55 | 1.59 | 0.012 | |
-| stopband, 6 to 30 MHz (dB) | typical | 16.93 | 16.59 | 17.22 | 0.154 | |
-| stopband, 6 to 30 MHz (dB) | slow_hot | 16.93 | 16.67 | 17.20 | 0.130 | |
-| transimpedance at 100 kHz (dBohm) | typical | 59.99 | 59.89 | 60.16 | 0.061 | |
+| Figure | Corner | Nominal | Mean | Least sample | Greatest sample | Sigma | Mean less 3 sigma |
+|---|---|---|---|---|---|---|---|
+| rejection at 6 MHz (dB) | typical | 21.69 | 21.72 | 21.41 | 21.95 | 0.156 | 21.25 |
+| rejection at 6 MHz (dB) | slow_hot | 20.89 | 20.90 | 20.63 | 21.10 | 0.125 | 20.53 |
+| -3 dB bandwidth (MHz) | typical | 2.01 | 2.01 | 1.98 | 2.03 | 0.015 | |
+| -3 dB bandwidth (MHz) | slow_hot | 1.55 | 1.55 | 1.53 | 1.57 | 0.012 | |
+| stopband, 6 to 30 MHz (dB) | typical | 16.64 | 16.70 | 16.13 | 17.13 | 0.213 | |
+| stopband, 6 to 30 MHz (dB) | slow_hot | 16.64 | 16.69 | 16.24 | 17.06 | 0.178 | |
+| transimpedance at 100 kHz (dBohm) | typical | 59.99 | | 59.91 | 60.11 | 0.048 | |
 
-At slow_hot every sample holds the 20 dB limit with 0.85 dB to spare, and the nominal less three
-sigma is 20.65 dB. The spread is a fifth of what the first cut showed (sigma 0.9 dB at typical),
-where the notch sat on a steep flank near 6 MHz. The nominal figures are those of the CI run of
-the same commit. With the circuit of daa0447 (Rcx of 175 ohm and the slower main amplifier) the
-same run gave a sigma of 0.187 dB and a least sample of 20.38 dB at slow_hot. Thirty samples
-estimate sigma to within about 13%.
+Every sample holds the 20 dB limit, the least with 0.63 dB to spare at slow_hot, and the mean
+less three sigma there is 20.53 dB. The repair for large signals cost 0.2 dB of rejection at
+slow_hot (21.12 dB at 57e3627, where the same run gave a nominal less three sigma of 20.65 dB):
+the lag on q takes gain margin from the outer loop, and Rcx buys it back at the price of
+rejection (design notes, V-I differentiator). With the circuit of 72b3bb8, before the PTAT line
+let the feedback amplifier return to 7.5 pF, the same run gave 20.42 dB nominal and 19.99 dB
+for the mean less three sigma at slow_hot. Thirty samples estimate sigma to within about 13%.
