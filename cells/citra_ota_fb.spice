@@ -73,9 +73,9 @@ XMgp_off_n gp_n bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * Cc = 7.5 pF gives about 106 MHz of GBW at typical. At 5.5 pF (140 MHz) the filter oscillated
 * at 20 MHz with the first-cut main amplifier, whose outputs then see Cx into a good virtual
 * ground. The loop through the differentiator reaches -180 degrees near 33 MHz at fast_hot, and
-* Rz = 150 ohm lends it phase there. More Rz peaks with the x1 capacitance near 300 MHz: 190 ohm
+* Rz = 165 ohm lends it phase there. More Rz peaks with the x1 capacitance near 300 MHz: 215 ohm
 * left the biquad's own loop 5.0 dB of gain margin at the cold crossings at 1.98 V.
-XRz_p x1p zp vss sky130_fd_pr__res_high_po w=5.73 l=1.63 ; 150 ohm
+XRz_p x1p zp vss sky130_fd_pr__res_high_po w=5.73 l=1.63 ; 165 ohm
 XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=61.2 l=61.2 ; 7.5 pF Miller capacitor
 Cbp_p zp vss 0.11p
 XRz_n x1n zn vss sky130_fd_pr__res_high_po w=5.73 l=1.63

@@ -92,10 +92,10 @@ XMrst_n gp_n cm_rst ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 nf=2 ad=0.145 a
 * LAG ON Q
 * At a blocker's peaks the mirror inputs carry about 135 uA, and their gm lifted the loop's
 * crossover into the poles at q, a and the mirror gates, so q rang near 230 to 300 MHz. The
-* series RC puts a pole near 60 MHz and a zero near 410 MHz on q, and above them the fast path
-* keeps a seventh of its gain. Lags of 9.5 kohm with 0.12 pF and 2.4 kohm with 0.18 pF left 29
-* and 8 mV of ringing on the outputs during the burst at slow_cold.
-XRlag_p q_p lq_p vss sky130_fd_pr__res_high_po w=0.69 l=3.2 ; 1.6 kohm, a seventh of Rq and Rlag in series
+* series RC puts a pole near 58 MHz and a zero near 330 MHz on q, and above them the fast path
+* keeps about a sixth of its gain. Lags of 9.5 kohm with 0.12 pF and 2.8 kohm with 0.18 pF left
+* 29 and 8 mV of ringing on the outputs during the burst at slow_cold.
+XRlag_p q_p lq_p vss sky130_fd_pr__res_high_po w=0.69 l=3.2 ; 2.0 kohm, about a sixth of Rq and Rlag in series
 XClag_p lq_p vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 ; 0.24 pF, bottom plate on vss
 XRlag_n q_n lq_n vss sky130_fd_pr__res_high_po w=0.69 l=3.2 ; as Rlag_p
 XClag_n lq_n vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 ; as Clag_p

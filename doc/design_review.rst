@@ -8,7 +8,9 @@ from a reading of the first cut's netlists, benches and CI outputs at all five c
 33 come from a third reading, made apart from the design work, of the architecture changes made
 for them (the class AB amplifiers, the isolation resistors, Rcx and the split gain boost of the
 differentiator). The table keeps the failing case, how serious it is, what was done and which
-row or run of this project covers it.
+row or run of this project covers it. Rows 37 to 40 come from a reading of the landed filter
+at 713019e, with benches rerun at single corners, and rows 41 to 45 from a fresh reading of the
+repair made for them (the lag on q, the wire loads, the burst bench and the recentred loops).
 
 .. list-table::
    :header-rows: 1
@@ -415,8 +417,8 @@ amp_feedback) at the corners named.
        713019e's blocker record at slow_cold, at its 2 ns step, carries 5.5 mV near 238 MHz,
        while the tone row reads 0.26 dB. Simulated.
      - serious
-     - A series RC of 1.6 kohm and 0.24 pF from each q to vss, which leaves the fast path a
-       seventh of its gain above 400 MHz, in the cell and its layout. The burst bench read 81 mV
+     - A series RC of 2.0 kohm and 0.24 pF from each q to vss, which leaves the fast path about
+       a sixth of its gain above 330 MHz, in the cell and its layout. The burst bench read 81 mV
        during and 77 mV after the burst at slow_cold before it (at af24816) and 0.69 and
        0.004 mV with it (design notes, V-I differentiator, with the lags tried).
      - burst rows (burst bench, five corners, differentiator extracted); make burst-schematic
@@ -452,12 +454,68 @@ amp_feedback) at the corners named.
      - Every internal net of the main and feedback amplifiers and the bias carries 108 fF plus
        0.054 fF per um of attached width, the line through the drawn differentiator's extracted
        nets (design notes, Wire loads and the loops recentred). With them and the lag, the
-       loops were recentred: main Miller capacitors 4.7 pF, Rcx 172 ohm, feedback amplifier
-       Rz 150 ohm, and a PTAT line for the differentiator, which gives the outer loop 1 dB at
+       loops were recentred: main Miller capacitors 4.7 pF, Rcx 168 ohm, feedback amplifier
+       Rz 165 ohm, and a PTAT line for the differentiator, which gives the outer loop 1 dB at
        fast_hot. Every phase margin keeps 48.5 degrees and every gain margin 6.18 dB at the five
        corners, but not at the crossings, and rejection at slow_hot fell from 21.1 to 20.9 dB.
      - stb and ac rows at every corner; make crossings; signoff/pending (crossing_loop_margins,
        rejection_margin)
+   * - 41
+     - The lag bounds the boost loop only a little above the specified blocker. On the burst
+       bench at slow_cold, extracted, at 15fcb9c, a blocker of 350 and 400 uA peak gives 3.3
+       and 14.5 mV above 50 MHz during the burst, with q oscillating near 273 MHz through it and
+       12 to 14 mV on the virtual grounds. It stops with the blocker. Simulated.
+     - serious
+     - Partly fixed. The PTAT line of row 40 lowers the boost loop's gain when cold: at f63c823
+       350, 400 and 450 uA give 1.2, 3.6 and 10.8 mV at slow_cold and 0.6, 0.8 and 3.4 mV at
+       fast_cold, with nothing left after the burst. The loop still rings at 1.5 times the
+       blocker. Bounding the mirror inputs' peak gm is the repair left (design notes, Wire
+       loads and the loops recentred).
+     - burst benches at 350 to 450 uA (scratch copies, not in CI); signoff/pending
+       (burst_margin)
+   * - 42
+     - The wire-load line is too light for the amplifiers' large multi-finger devices. Its
+       slope (0.055 fF/um, standard error about 0.15) is applied to nets of 3 to 10 mm, and a
+       kit-generated 180-finger pfet_01v8 extracted alone shows about 0.15 fF/um on each of
+       drain and source and 109 fF of well on the tail. With 108 fF plus 0.15 fF/um the main
+       loop keeps 45.5 degrees at fast_cold and 44.2 at slow_devices_low_rc. Simulated, on a
+       copy of 15fcb9c.
+     - moderate
+     - Not fixed. The estimate stays the line read from the drawn cell, and the amplifiers'
+       drawings will decide their loads, after which the Miller capacitors are recentred.
+     - stb at the five corners and make crossings; signoff/pending (wire_load_estimate)
+   * - 43
+     - The recentring that pays for the lag costs rejection margin: 20.4 dB at slow_hot at
+       15fcb9c against 21.1 dB before, and a mean less three sigma of 19.99 dB over 30 samples.
+       Simulated.
+     - moderate
+     - The PTAT line gave the outer loop 1 dB, which let the feedback amplifier return to
+       7.5 pF: 20.9 dB at slow_hot and 20.53 dB for the mean less three sigma at f63c823,
+       still short of the 21 dB aimed at.
+     - ac rejection row; make mismatch; signoff/pending (rejection_margin)
+   * - 44
+     - The burst bench starts with the bias already on, so it cannot see the wake from
+       power-down. With bias_en raised at 50 ns, cm_rst released at 1.3 us and the clamp at 1.8 us
+       (0.05 ns step), q rings near 200 MHz while it rises: 0.70 V peak to peak above 50 MHz at
+       slow_cold and 0.65 V at fast_cold in the last 0.15 us before the release at 713019e, 0.10
+       and 0.56 V at f63c823, with up to 5 mV on the clamped common mode. 0.05 us after the
+       release q is quiet at both. Simulated.
+     - moderate
+     - Not fixed. The outputs are clamped and the common mode held while it rings, and the
+       release has started no limit cycle at any corner in the burst bench or this one. gh has
+       no reset switch, and the helper mirror rings while the line comes up.
+     - the wake variant of the burst bench at slow_cold and fast_cold (scratch copies, not in
+       CI); signoff/pending (wake_ringing)
+   * - 45
+     - Three resistor values in the comments and notes disagree with the kit model at tt:
+       the lag's resistor is 2.0 kohm (written 1.6), the feedback amplifier's Rz 215 ohm
+       (written 190) and Rcx 168 ohm (written 172), so the lag's zero sits near 330 MHz, not
+       410. Worked with ngspice op on the kit models.
+     - minor
+     - The comments, the notes' table and the layout script's values now give the model's
+       figures (2.0 kohm, 165 ohm for the Rz now drawn, 168 ohm). The figures came from
+       simulations of the model and stand.
+     - none; read at review
 
 Cases worked in the first two readings that held: tail headroom at slow_cold (67, 58 and 62 mV
 above Vdsat), VOCM wake-up (0.27 us time constant, settled before ready), the 29.5 uA of the bench
@@ -481,3 +539,14 @@ gh are capacitively coupled and a low X lifts a, drops gn and lets X rise again.
 rests at 0.83 V with 0.79 V across Mpc against 0.16 V of Vdsat, enough for its swing, and a 2%
 ratio error in the Mh mirror at 150 uA shifts the outputs by about 1 mV during the blocker. The
 filter without the blocker stays quiet at fast_cold with a 0.05 ns step.
+
+Cases worked in the fresh reading of the repair that held, at 15fcb9c with the differentiator
+extracted: the burst at slow_cold_high_supply (0.55 mV during, handover harmonics near 66 MHz on
+q, no limit cycle); the blocker switched at its peaks with 1 ns edges (0.68 mV during, 0.026 mV
+after); four mismatch samples at slow_cold (0.63 to 0.77 mV); the schematic case with lq's load
+at its extracted 13 fF in place of the estimate's 108 fF (0.767 against 0.773 mV); noise at
+slow_hot (8.39 pA/rtHz, and Rlag adds about 73 pV/rtHz at q against Rq's 12 nV/rtHz); q's
+impedance at 6 MHz, which the lag moves by 0.4% and 5 degrees; power-down, where Clag blocks DC
+and q sits at vss through Rq; the burst bench's windows and high-pass, whose after window and
+supply row would catch a limit cycle that outlives the burst; and the estimate's 108 fF on nets
+with no device, whose poles sit in the GHz.

@@ -363,7 +363,7 @@ proc side {s} {
 
 set res069 sky130_fd_pr__res_high_po_0p69
 set res035 sky130_fd_pr__res_high_po_0p35
-set lag_length 3.2 ;# Rlag, 1.6 kohm
+set lag_length 3.2 ;# Rlag, 2.0 kohm
 set lag_mim 10.6 ;# Clag, 0.24 pF
 set side_top [side p]
 side n

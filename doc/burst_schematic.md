@@ -22,8 +22,9 @@ the 300 uA-peak 6 MHz burst (1.05 to 1.95 us) and after it (2.10 to 2.50 us).
 | limit | 1 / 1 | 5 / 5 | 1 / 1 | | 1 |
 
 Every case is met. The schematics read slightly more during the burst than the extracted cell
-(0.54 to 1.02 mV, burst bench at f63c823), since the line estimate puts less wiring on q than
-the drawing has (116 against 254 fF). Before the lag on q, and with wire loads on the
+(0.54 to 1.02 mV, burst bench at f63c823). The drawing puts 254 fF on q, most of it coupling to
+gp and gh beside Cc and Ch and about 70 fF to the rails, where the line estimate puts 116 fF to
+vss. Before the lag on q, and with wire loads on the
 differentiator alone, the same target read 26.9 mV during the burst at slow_cold and 5.5 mV at
 fast_cold, with no limit cycle left after it (run on commit 9b159cf). What remains during the
 burst is a short, damped ring near 250 MHz at each class AB handover at the cold corners, and

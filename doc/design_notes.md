@@ -62,7 +62,7 @@ that showed them.
   of rejection at slow_hot and 21.9 dB at typical, and the biquad's own loop keeps 48.1 degrees
   or more (ac and stb, five corners, CI run of 57e3627). The stopband from 6 to 30 MHz stays at
   14.2 to 19.0 dB, short of the 20 dB stretch row, because the amplifiers run out above 20 MHz.
-  Rcx has been 172 ohm since the loops were recentred for the lag on q (Wire loads and the
+  Rcx has been 168 ohm since the loops were recentred for the lag on q (Wire loads and the
   loops recentred).
 - **The filter rang near 59 MHz with the differentiator on the biquad's outputs.** The boost
   loop leans on the impedance that drives C_M, and the class AB outputs are low there. A
@@ -125,6 +125,16 @@ boost net a 78 fF. The ratio of the sums is 0.96 fF/um, but most of that is the 
 scaled by width it would put 2.9 pF on the main amplifier's 3 mm cascode nodes where the line
 gives 270 fF. The loads are written into each cell by `python3 -m design.wire_loads loads`.
 
+The line is a rough estimate for the amplifiers. Its slope is 0.055 fF/um with a standard error
+of about 0.15 fF/um over nets of 6 to 313 um, and it is applied to nets of 3 to 10 mm. It counts
+coupling capacitors on both their nets as if they went to ground, and most of the fixed part is
+the fringe of the MIMs beside those nets. A kit-generated pfet_01v8 of 180 fingers, extracted
+alone in Magic, carries about 0.15 fF per um on each of its drain and source from stripe to
+stripe, and its well 109 fF to the substrate, which on the input pairs sits on the tail. With
+108 fF plus 0.15 fF/um the main loop keeps 45.5 degrees at fast_cold and 44.2 degrees at
+slow_devices_low_rc (stb, on a copy of 15fcb9c). The amplifiers' drawings will decide, and
+their Miller capacitors will then be recentred.
+
 - **The wire loads took the loops under their targets.** With the loads in the three undrawn
   cells and the lag below in the differentiator, the main loop fell to 45.0 degrees at
   fast_cold, the main common-mode loop to 46.1 degrees at slow_cold, and the outer loop's gain
@@ -132,12 +142,12 @@ gives 270 fF. The loads are written into each cell by `python3 -m design.wire_lo
   added, on a scratch copy of 85438ea). The main amplifier's Miller capacitors went from 4.35 to
   4.7 pF, which gave 48.5 degrees in both main loops and cost 0.1 dB of outer gain margin.
 - **The outer loop's gain margin came back through the feedback amplifier's zero.** Raising
-  the feedback amplifier's Rz from 100 to 190 ohm lends the outer loop phase near 33 MHz and
+  the feedback amplifier's Rz from 102 to 215 ohm lends the outer loop phase near 33 MHz and
   bought 0.6 dB of its gain margin at fast_hot with no loss of rejection, where a larger Miller
   capacitor, a larger Rcx and larger isolation resistors each cost about a dB of rejection, or
-  the burst's quiet, for each dB. Rz peaks with the x1 capacitance near 300 MHz, and 200 ohm
+  the burst's quiet, for each dB. Rz peaks with the x1 capacitance near 300 MHz, and 228 ohm
   left the biquad's own loop 6.4 dB of gain margin at slow_cold (stb, scratch copies of
-  85438ea). With 190 ohm, Cc of 8.4 pF and Rcx of 172 ohm, the five corners kept 48.2 degrees
+  85438ea). With 215 ohm, Cc of 8.4 pF and Rcx of 168 ohm, the five corners kept 48.2 degrees
   and 6.04 dB at worst, but rejection at slow_hot fell to 20.4 dB (ac and stb at 72b3bb8,
   differentiator extracted), and at the cold crossings at 1.98 V the biquad's own loop kept
   only 5.0 and 5.3 dB (make crossings at 15fcb9c).
@@ -151,7 +161,7 @@ gives 270 fF. The loads are written into each cell by `python3 -m design.wire_lo
   49 uA at slow_hot, 51 uA at fast_cold and 69 uA at fast_hot. An ideal PTAT source in its place
   first gave the outer loop 0.5 dB more at fast_hot and left the burst at slow_cold quiet (0.89
   mV). The multiplier gave 1.0 dB, and that margin went back into the feedback amplifier (7.5 pF,
-  Rz 150 ohm): rejection at slow_hot rose from 20.4 to 20.9 dB, the biquad's own loop at the cold
+  Rz 165 ohm): rejection at slow_hot rose from 20.4 to 20.9 dB, the biquad's own loop at the cold
   crossings from 5.0 to 7.6 dB, and the five corners keep 48.5 degrees and 6.18 dB at worst (ac
   and stb at f63c823). A kick from nref that stayed on started the line only 2 us after the ramp
   at slow_cold, after the reset, and the boost branches 5 us after it (startup, scratch copy), so
@@ -259,17 +269,17 @@ gives 270 fF. The loads are written into each cell by `python3 -m design.wire_lo
   MHz decides the ringing, and the pole's frequency decides what the outer loop pays near 33 MHz.
   On the burst and stb benches at slow_cold, fast_cold and fast_hot (differentiator redrawn and
   extracted for each, scratch copies of 9f48ca4 with the feedback amplifier's Cc at 8.0 pF and
-  Rz at 190 ohm and Rcx at 172 ohm, except the first row, which is 85438ea with the main
+  Rz at 215 ohm and Rcx at 168 ohm, except the first row, which is 85438ea with the main
   amplifier's 4.7 pF):
 
   | Rlag, Clag | pole, zero (MHz) | burst content at slow_cold (mV) | outer gain margin at fast_hot (dB) |
   |---|---|---|---|
   | 9.5 kohm, 0.12 pF | 70, 140 | 29 | 5.28 |
-  | 2.4 kohm, 0.18 pF | 74, 370 | 7.9 | 6.04 |
-  | 1.2 kohm, 0.18 pF | 83, 740 | 4.4 | 6.03 |
-  | 1.6 kohm, 0.24 pF | 60, 410 | 0.69 | 5.76 |
+  | 2.8 kohm, 0.18 pF | 74, 325 | 7.9 | 6.04 |
+  | 1.7 kohm, 0.18 pF | 82, 550 | 4.4 | 6.03 |
+  | 2.0 kohm, 0.24 pF | 58, 330 | 0.69 | 5.76 |
 
-  The cell has 1.6 kohm and 0.24 pF. The outer loop's margin that it takes came back first
+  The cell has 2.0 kohm and 0.24 pF. The outer loop's margin that it takes came back first
   through the feedback amplifier's Miller capacitor (8.4 pF, 6.04 dB at 72b3bb8), and then
   through a PTAT line for the boost loop (Wire loads and the loops recentred). Reducing only the
   boost loop's gain would not do: the small-signal boost margin was already 48 to 78 degrees, and
