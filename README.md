@@ -93,6 +93,7 @@ below must be on the PATH.
 | `make typical` | the whole macro at typical: power-down, wake-up and a 500 kHz tone |
 | `make mismatch` | 30 fixed-seed mismatch samples of the ac bench at typical and slow_hot (doc/mismatch.md) |
 | `make crossings` | the block benches and the ac and stb benches at the corner crossings of design/crossings.toml (doc/crossings.md) |
+| `make burst-schematic` | the burst bench at the five corners with every cell from its schematic and estimated wire loads (doc/burst_schematic.md) |
 | `make layout-png` | the picture of the differentiator's layout in doc/ |
 | `make seq-sim` | the sequencer's self-checking bench and reset test in Icarus Verilog, as the seqsim bench runs them |
 | `make seq-flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast Liberty corners, as the seqflow bench runs it |
@@ -164,6 +165,6 @@ design/synthesis.py.
 | model/ | the Verilog-A model of the active blocks (OpenVAF), the model filter's netlist and the block decks that the model bench fits its parameters from |
 | benches/ | ngspice decks: ac, blocker, burst, noise, system, idle, stb, startup, offset, and block benches in benches/blocks/; the sequencer's SystemVerilog bench and its model of the analog top in benches/seq/ |
 | measure/ | the Python measurements run after each deck; tests/ holds their tests, and tests/faults/ the planted faults |
-| design/ | the ideal synthesis of the feedback network, the network tuner and its loop deck, the kit's RC spread and the corner crossings |
+| design/ | the ideal synthesis of the feedback network, the network tuner and its loop deck, the kit's RC spread, the corner crossings and the wire-load estimate (wire_loads.py) |
 | doc/ | the datasheet and its curves (doc/plots.py), design review, design notes, mismatch and crossings records, the layout picture, and in doc/op/ the operating points at slow_cold, written by `make op-listings` from the block benches |
 | signoff/ | the sign-off configurations of the filter and the differentiator, the locked limits and the open items |
