@@ -2,8 +2,9 @@
 
     python3 -m design.bench_times build/signoff/citra
 
-A run is one ngspice thread, so its time from the netlist written to the last log written is its
-CPU time while no more runs than cores share the machine. Prints a Markdown table in minutes.
+A run is one ngspice thread, so its time from the first file written to the last is its CPU time
+while no more runs than cores share the machine; a command bench may use more than one. Prints a
+Markdown table in minutes.
 """
 import sys
 from pathlib import Path
@@ -12,11 +13,13 @@ CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 
 
 def run_minutes(folder):
-    start = folder / "cells.spice"
-    logs = [p for p in (folder / "run.log", folder / "post.log") if p.is_file()]
-    if not start.is_file() or not logs:
+    """From the first file that the run wrote to the last, in minutes."""
+    if not folder.is_dir():
         return None
-    return (max(p.stat().st_mtime for p in logs) - start.stat().st_mtime) / 60
+    times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
+    if len(times) < 2:
+        return None
+    return (max(times) - min(times)) / 60
 
 
 def table(run):

@@ -419,8 +419,9 @@ amp_feedback) at the corners named.
      - serious
      - A series RC of 2.0 kohm and 0.24 pF from each q to vss, which leaves the fast path about
        a sixth of its gain above 330 MHz, in the cell and its layout. The burst bench read 81 mV
-       during and 77 mV after the burst at slow_cold before it (at af24816) and 0.69 and
-       0.004 mV with it (design notes, V-I differentiator, with the lags tried).
+       during and 77 mV after the burst at slow_cold before it (at af24816), and with it and the
+       PTAT line of row 40 at most 1.02 mV during and 0.011 mV after at any corner (CI run of
+       c84f734; design notes, V-I differentiator, with the lags tried).
      - burst rows (burst bench, five corners, differentiator extracted); make burst-schematic
    * - 38
      - Every stability row is small signal at the quiescent point, where the class AB mirrors

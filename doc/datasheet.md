@@ -5,12 +5,13 @@ It takes the differential current of a passive mixer at two virtual grounds and 
 differential voltage at 60 dBohm (500 ohm per side) in a 2 MHz channel. Its response is a
 third-order inverse Chebyshev low-pass. The notch, the zero of the transimpedance, lies between
 3.0 MHz (slow_hot) and 5.1 MHz (fast_cold) over the corners and at 3.8 MHz at typical (ac bench
-at the five corners on commit 9f48ca4). A blocker at 6 MHz falls on the notch's rebound, where
-the CI run of e99ef2a rejects it by 21 dB or more at every corner. A first-order RF || CF stage
+in the CI run of c84f734). A blocker at 6 MHz falls on the notch's rebound, where the same run
+rejects it by 20.9 dB or more at every corner. A first-order RF || CF stage
 around the main amplifier carries the band, and an active path in its feedback (a biquad around
 the feedback amplifier, driving a V-I differentiator) returns the blocker current to the virtual
-grounds. A power-down pin stops every bias current, and a SystemVerilog sequencer clocked at 32
-MHz wakes the filter in 2.3 us.
+grounds. The differentiator's gain-boost loop has a lag on its fast node and a PTAT bias line,
+so a 300 uA-peak blocker burst leaves no ringing above 50 MHz after it. A power-down pin stops
+every bias current, and a SystemVerilog sequencer clocked at 32 MHz wakes the filter in 2.3 us.
 
 ## Block diagram
 
@@ -25,8 +26,9 @@ MHz wakes the filter in 2.3 us.
             |                                         R_iso
             |                                            |
             +<-- 2 x i --- [ V-I differentiator: C_M into a gain-boosted mirror ] <+
+                           [ and a lag on the boost loop's fast node            ]
 
- iref --> [ bias, power-down switches, VOCM = vdd/4 ]     clk, rst_n, pd --> [ sequencer ] --> ready
+ iref --> [ bias, PTAT line, power-down, VOCM = vdd/4 ]   clk, rst_n, pd --> [ sequencer ] --> ready
                   ^ bias_en, cm_rst, clamp <------------------------------------+
 ```
 
@@ -60,37 +62,46 @@ fast_cold and fast_hot (ff, 1.98 V, -40 C and 85 C, low passives).
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/citra.toml` in the CI run of e99ef2a, whose circuit is the
+Figures are from `signoff run signoff/citra.toml` in the CI run of c84f734, whose circuit is the
 one described here. Every filter figure simulates the whole macro with the differentiator's
-extracted netlist and the other cells from their schematics (source E in the table). Min, typ and
-max are over the corners that the row is judged at, and typ is the typical corner.
+extracted netlist and the other cells from their schematics with estimated wire loads (source E
+in the table). Min, typ and max are over the corners that the row is judged at, and typ is the
+typical corner.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | transimpedance, differential | 500 kHz tone after wake-up | 58.42 | 59.85 | 61.05 | 57.5 to 62.5 (59.5 to 60.5 at typical) | dBohm | E |
-| -3 dB bandwidth | | 1.568 | 2.025 | 2.706 | 1.6 to 2.6 | MHz | E |
-| rejection at 6 MHz | against 100 kHz | 21.12 | 21.87 | 26.92 | at least 20 | dB | E |
-| stopband, 6 to 30 MHz | least attenuation against 100 kHz | 14.21 | 16.93 | 19.04 | at least 20 (project's stretch row) | dB | E |
-| tone shift under a blocker | 10 uA at 500 kHz beside 300 uA peak at 6 MHz | 0.007 | 0.012 | 0.261 | at most 1 | dB | E |
-| input-referred current noise | 1 MHz, typical and slow_hot | 7.45 | 7.45 | 8.37 | at most 10 | pA/rtHz | E |
-| differential input impedance | largest from 1 kHz to 6 MHz | 5.71 | 7.10 | 8.28 | at most 40 (stretch) | ohm | E |
-| active power | typical, filtering the tone | | 15.39 | | at most 17 | mW | E |
-| power-down supply current | clock running | 0.207 | 0.233 | 0.666 | at most 5 | uA | E |
+| -3 dB bandwidth | | 1.552 | 2.007 | 2.682 | 1.6 to 2.6 | MHz | E |
+| rejection at 6 MHz | against 100 kHz | 20.89 | 21.69 | 26.67 | at least 20 | dB | E |
+| stopband, 6 to 30 MHz | least attenuation against 100 kHz | 15.10 | 16.64 | 18.00 | at least 20 (project's stretch row) | dB | E |
+| tone shift under a blocker | 10 uA at 500 kHz beside 300 uA peak at 6 MHz | 0.005 | 0.011 | 0.017 | at most 1 | dB | E |
+| input-referred current noise | 1 MHz, typical and slow_hot | 7.47 | 7.47 | 8.37 | at most 10 | pA/rtHz | E |
+| differential input impedance | largest from 1 kHz to 6 MHz | 6.11 | 7.59 | 8.86 | at most 40 (stretch) | ohm | E |
+| active power | typical, filtering the tone | | 15.44 | | at most 17 | mW | E |
+| power-down supply current | clock running | 0.205 | 0.233 | 0.668 | at most 5 | uA | E |
 | wake-up time | pd release to ready | 2.313 | 2.313 | 2.314 | at most 3 | us | E |
-| output common mode at ready | distance from its final value | 0.001 | 0.010 | 0.104 | at most 10 | mV | E |
-| output offset | 30 fixed-seed mismatch samples, typical, 3 sigma | -2.79 | | 2.49 | -20 to 20 | mV | E |
-| phase margin, main loop | | 48.3 | 54.0 | 58.4 | at least 45 | deg | E |
-| phase margin, feedback amplifier and active path | worse of the two | 48.1 | 48.7 | 49.3 | at least 45 | deg | E |
-| phase margin, common-mode loops | main, feedback | 49.9 | 56.6 | 70.8 | at least 45 | deg | E |
-| phase margin, differentiator's gain boost | | 48.1 | 71.0 | 78.4 | at least 45 | deg | E |
-| gain margin, worst of six loops | | 6.07 | 7.46 | 7.76 | at least 6 (project's row) | dB | E |
-| bias start-up | branch error 2 us after a 1 us supply ramp | 0.03 | 0.51 | 0.73 | at most 5 | pct | E |
-| model against transistors, 6 MHz rejection | absolute difference at the same corner | 0.013 | 0.013 | 0.238 | at most 1.5 | dB | M |
+| output common mode at ready | distance from its final value | 0.001 | 0.010 | 0.107 | at most 10 | mV | E |
+| output offset | 30 fixed-seed mismatch samples, typical, 3 sigma | -3.52 | | 2.59 | -20 to 20 | mV | E |
+| phase margin, main loop | | 48.8 | 55.8 | 60.7 | at least 45 | deg | E |
+| phase margin, feedback amplifier and active path | worse of the two | 48.5 | 49.3 | 50.1 | at least 45 | deg | E |
+| phase margin, common-mode loops | main, feedback | 48.7 | 56.2 | 72.9 | at least 45 | deg | E |
+| phase margin, differentiator's gain boost | | 57.7 | 64.0 | 67.9 | at least 45 | deg | E |
+| gain margin, worst of six loops | | 6.18 | 6.79 | 7.32 | at least 6 (project's row) | dB | E |
+| bias start-up | branch error 2 us after a 1 us supply ramp | 0.04 | 0.52 | 0.70 | at most 5 | pct | E |
+| content above 50 MHz after the reset release | differential, peak to peak, 0.70 to 0.95 us | 0.024 | 0.028 | 0.030 | at most 1 (project's row) | mV | E |
+| content above 50 MHz during a blocker burst | 300 uA peak at 6 MHz, differential, peak to peak | 0.54 | 0.79 | 1.02 | at most 5 (project's row) | mV | E |
+| content above 50 MHz after the burst | differential, peak to peak, 0.1 to 0.5 us after it | 0.003 | 0.009 | 0.011 | at most 1 (project's row) | mV | E |
+| supply current after the burst | change against before it | 0.20 | 0.23 | 0.33 | at most 1 (project's row) | pct | E |
+| model against transistors, 6 MHz rejection | absolute difference at the same corner | 0.012 | 0.018 | 0.227 | at most 1.5 | dB | M |
 | sequencer, failed checks | seqsim, 306 checks | | 0 | | 0 | | L |
 | sequencer, output bits unknown after reset | Icarus, four-state | | 0 | | 0 | | L |
 | sequencer, route violations | stock OpenROAD flow, sky130_fd_sc_hd | | 0 | | 0 | | L |
 | sequencer, worst setup slack | 32 MHz, slow and fast Liberty, 5% derate | | 14.87 | | at least 0 | ns | L |
 | sequencer, worst hold slack | 32 MHz, slow and fast Liberty, 5% derate | | 0.149 | | at least 0 | ns | L |
+
+The common-mode content above 50 MHz is at most 0.014 mV after the release, 0.44 mV during the
+burst and 0.005 mV after it, in the same run. The same burst on the schematics, with every cell's
+estimated wire loads, reads at most 1.13 mV during the burst (doc/burst_schematic.md).
 
 Source M is the Verilog-A model (model/citra_tia.va, compiled by OpenVAF) with its parameters
 taken at the same corner from the blocks' own simulations, against the transistor filter in the
@@ -98,7 +109,7 @@ same ac bench. Source L is the sequencer's logic simulation and flow (the seqsim
 sources are from the same CI run.
 
 The differentiator's own row, the transadmittance error at 6 MHz on its extracted netlist, is 2.7
-to 9.0% against 10% (signoff/vi_diff.toml in the same run).
+to 8.9% against 10% (signoff/vi_diff.toml in the same run).
 
 ## Power-down and wake-up
 
@@ -132,7 +143,7 @@ final value.
 ## Curves
 
 Transimpedance at the five corners, with the bandwidth window and the 6 MHz point (ac bench, CI
-run of e99ef2a, `make datasheet-plots`):
+run of c84f734, `make datasheet-plots`):
 
 ![transimpedance](datasheet_transimpedance.png)
 
@@ -163,24 +174,25 @@ large-signal class AB behaviour.
 
 The V-I differentiator is drawn (layout/citra_vi_diff.tcl): the NMOS and PMOS mirrors as
 common-centroid rows with dummies, the two C_M as a common-centroid array of 36 unit MIMs, and
-the gain-boost devices, resistors and switches beside them. It covers 104,280 um2 (301.4 by
-346.0 um), is clean in Magic and KLayout DRC and matches in netgen LVS. The other blocks are
-simulated from their schematics.
+the gain-boost devices, resistors, the lag on each fast node and the switches beside them. It
+covers 104,280 um2 (301.4 by 346.0 um), is clean in Magic and KLayout DRC and matches in netgen
+LVS (signoff/vi_diff.toml in the CI run of c84f734). The other blocks are simulated from their
+schematics with estimated wire loads.
 
 ![layout](citra_vi_diff.png)
 
 ## Not met
 
-- The -3 dB bandwidth leaves the 1.6 to 2.6 MHz window at slow_hot (1.57 MHz) and fast_cold
-  (2.71 MHz). The kit's RC product spans 1.73 to 1 between those corners against a window of
+- The -3 dB bandwidth leaves the 1.6 to 2.6 MHz window at slow_hot (1.55 MHz) and fast_cold
+  (2.68 MHz). The kit's RC product spans 1.73 to 1 between those corners against a window of
   1.63 to 1, and the filter has no trim.
-- The stopband from 6 to 30 MHz holds 14.2 to 19.0 dB, under the project's own stretch row of
-  20 dB, and rejection at typical is 21.9 dB against the specification's stretch goal of 26 dB.
-- The differentiator's gain-boost loop keeps 48.1 degrees at slow_cold, short of the 50 degrees
-  that the design review asked, and rings near 370 MHz under a blocker-level drive when the
-  cell's schematic is simulated alone. The extracted cell, which every figure above uses, stays
-  quiet after the reset at every corner. A lag in the loop ends the ringing but costs the outer
-  loop's gain margin (design notes, V-I differentiator).
-- At the corner crossings outside the five corners, the main loop keeps 44.2 degrees at slow
-  devices with low passives, and the outer loop's gain margin falls to 5.6 dB at the hot 1.62 V
-  crossings (doc/crossings.md).
+- The stopband from 6 to 30 MHz holds 15.1 to 18.0 dB, under the project's own stretch row of
+  20 dB, and rejection at typical is 21.7 dB against the specification's stretch goal of 26 dB.
+  Rejection at slow_hot is 20.9 dB, short of the 21 dB that the design aims at every corner.
+- The gain-boost loop is quiet at the specified blocker, but a 450 uA-peak blocker still makes it
+  ring during the burst at slow_cold (10.8 mV above 50 MHz on the outputs), and it rings near
+  200 MHz while its bias comes up from power-down, with the outputs clamped, up to the reset's
+  release at fast_cold (design review, rows 41 and 44).
+- At the corner crossings outside the five corners, the outer loop's gain margin falls to 5.5
+  and 5.7 dB at the hot 1.62 V crossings, and the main loop keeps 45.5 degrees at slow devices
+  with low passives (doc/crossings.md).
