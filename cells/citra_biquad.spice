@@ -7,8 +7,8 @@ XRxp inp sump vss sky130_fd_pr__res_high_po w=2.85 l=4.88 ; 701 ohm, noise sets 
 XRxn inn sumn vss sky130_fd_pr__res_high_po w=2.85 l=4.88
 XCxp inp cxp sky130_fd_pr__cap_mim_m3_1 w=218.1 l=218.1 ; 95.1 pF, upper real zero of B
 XCxn inn cxn sky130_fd_pr__cap_mim_m3_1 w=218.1 l=218.1
-XRcxp cxp sump vss sky130_fd_pr__res_high_po w=14.6 l=6.27 ; 168 ohm
-XRcxn cxn sumn vss sky130_fd_pr__res_high_po w=14.6 l=6.27
+XRcxp cxp sump vss sky130_fd_pr__res_high_po w=14.6 l=5.47 ; 150 ohm
+XRcxn cxn sumn vss sky130_fd_pr__res_high_po w=14.6 l=5.47
 Cxp_bottom cxp vss 1.43p
 Cxn_bottom cxn vss 1.43p
 

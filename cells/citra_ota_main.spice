@@ -92,16 +92,16 @@ XMgp_off_p gpp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMgp_off_n gpn bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
-* 4.7 pF Miller capacitors for about 195 MHz at typical; with the wire loads 4.35 pF left the
-* loop 45 degrees at fast_cold. Rz is a few times 1/gm of the output
+* 4.9 pF Miller capacitors for about 185 MHz at typical; with the wire loads 4.35 pF left the
+* loop 45 degrees at fast_cold, and 4.7 pF 45.5 degrees at slow_devices_low_rc. Rz is a few times 1/gm of the output
 * stage, so its zero sits near the output pole and the loop gain does not flatten above it.
 * Rz = 0 left 38 deg and 5.7 dB at fast_cold. The first cut's 370 ohm flattened the loop gain
 * until it crossed unity again near 530 MHz.
 XRz_p x1p zp vss sky130_fd_pr__res_high_po w=5.73 l=0.32 ; 91 ohm
-XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=48.4 l=48.4 ; 4.7 pF Miller capacitor
+XCc_p outp zp sky130_fd_pr__cap_mim_m3_1 w=49.4 l=49.4 ; 4.9 pF Miller capacitor
 Cbp_p zp vss 0.065p
 XRz_n x1n zn vss sky130_fd_pr__res_high_po w=5.73 l=0.32
-XCc_n outn zn sky130_fd_pr__cap_mim_m3_1 w=48.4 l=48.4
+XCc_n outn zn sky130_fd_pr__cap_mim_m3_1 w=49.4 l=49.4
 Cbp_n zn vss 0.065p
 
 * COMMON-MODE SENSE
