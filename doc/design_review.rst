@@ -403,10 +403,10 @@ amp_feedback) at the corners named.
      - Not fixed. 4.7 pF holds the main loop at 47.8 degrees at that crossing but leaves the
        outer loop 5.96 dB at fast_hot, a sign-off corner, and an Rz of 130 ohm took the main
        loop's gain margin to 2.7 dB at fast_devices_high_rc.
-       With the wire loads and the recentring of row 40 the main loop keeps 46.7 degrees at
-       slow_devices_low_rc, and the worst gain margins at the crossings move to the biquad's
-       own loop at the cold crossings at 1.98 V (make crossings).
-     - make crossings; signoff/pending (crossing_loop_margins)
+       With the wire loads and the recentring of row 40 (4.9 pF) the main loop keeps 48.1
+       degrees at slow_devices_low_rc, and the outer loop 5.96 dB there (make crossings at
+       b150cca).
+     - make crossings; signoff/pending (loop_margins)
    * - 37
      - The specified blocker starts a limit cycle that outlives it. At slow_cold, differentiator
        extracted, the start-up bench with cm_rst released at 0.3 us, the clamp at 0.8 us and a
@@ -455,12 +455,12 @@ amp_feedback) at the corners named.
      - Every internal net of the main and feedback amplifiers and the bias carries 108 fF plus
        0.054 fF per um of attached width, the line through the drawn differentiator's extracted
        nets (design notes, Wire loads and the loops recentred). With them and the lag, the
-       loops were recentred: main Miller capacitors 4.7 pF, Rcx 168 ohm, feedback amplifier
-       Rz 165 ohm, and a PTAT line for the differentiator, which gives the outer loop 1 dB at
-       fast_hot. Every phase margin keeps 48.5 degrees and every gain margin 6.18 dB at the five
-       corners, but not at the crossings, and rejection at slow_hot fell from 21.1 to 20.9 dB.
-     - stb and ac rows at every corner; make crossings; signoff/pending (crossing_loop_margins,
-       rejection_margin)
+       loops were recentred: main Miller capacitors 4.9 pF, feedback amplifier Rz 165 ohm, and a
+       PTAT line of 70 uA for the differentiator, which gives the outer loop about 1.5 dB at the
+       hot corners. The five corners keep 48.8 degrees in the main loops and 6.7 dB of gain
+       margin, and the biquad's own loop 47.7 degrees at fast_hot; at the crossings the outer
+       loop keeps 5.96 dB at slow_devices_low_rc and the biquad's loop 47.2 degrees.
+     - stb and ac rows at every corner; make crossings; signoff/pending (loop_margins)
    * - 41
      - The lag bounds the boost loop only a little above the specified blocker. On the burst
        bench at slow_cold, extracted, at 15fcb9c, a blocker of 350 and 400 uA peak gives 3.3
@@ -468,10 +468,11 @@ amp_feedback) at the corners named.
        12 to 14 mV on the virtual grounds. It stops with the blocker. Simulated.
      - serious
      - Partly fixed. The PTAT line of row 40 lowers the boost loop's gain when cold: at f63c823
-       350, 400 and 450 uA give 1.2, 3.6 and 10.8 mV at slow_cold and 0.6, 0.8 and 3.4 mV at
-       fast_cold, with nothing left after the burst. The loop still rings at 1.5 times the
-       blocker. Bounding the mirror inputs' peak gm is the repair left (design notes, Wire
-       loads and the loops recentred).
+       (50 uA line) 350, 400 and 450 uA gave 1.2, 3.6 and 10.8 mV at slow_cold, and at b150cca
+       (70 uA) 1.2, 5.1 and 14.6 mV at slow_cold and 0.4, 1.1 and 5.2 mV at fast_cold, with
+       nothing left after the burst. The loop still rings at 1.3 times the blocker. Bounding
+       the mirror inputs' peak gm is the repair left (design notes, Wire loads and the loops
+       recentred).
      - burst benches at 350 to 450 uA (scratch copies, not in CI); signoff/pending
        (burst_margin)
    * - 42
@@ -490,21 +491,23 @@ amp_feedback) at the corners named.
        15fcb9c against 21.1 dB before, and a mean less three sigma of 19.99 dB over 30 samples.
        Simulated.
      - moderate
-     - The PTAT line gave the outer loop 1 dB, which let the feedback amplifier return to
-       7.5 pF: 20.9 dB at slow_hot and 20.53 dB for the mean less three sigma at f63c823,
-       still short of the 21 dB aimed at.
-     - ac rejection row; make mismatch; signoff/pending (rejection_margin)
+     - The PTAT line gave the outer loop room for the feedback amplifier's 7.5 pF and Rcx of
+       150 ohm: 21.07 dB at slow_hot and 20.75 dB for the mean less three sigma at b150cca.
+       Rcx also sets the biquad's own-loop margin (row 40).
+     - ac rejection row; make mismatch
    * - 44
      - The burst bench starts with the bias already on, so it cannot see the wake from
        power-down. With bias_en raised at 50 ns, cm_rst released at 1.3 us and the clamp at 1.8 us
        (0.05 ns step), q rings near 200 MHz while it rises: 0.70 V peak to peak above 50 MHz at
-       slow_cold and 0.65 V at fast_cold in the last 0.15 us before the release at 713019e, 0.10
-       and 0.56 V at f63c823, with up to 5 mV on the clamped common mode. 0.05 us after the
+       slow_cold and 0.65 V at fast_cold in the last 0.15 us before the release at 713019e, 0.07
+       and 0.40 V at b150cca, with up to 3.5 mV on the clamped common mode. 0.05 us after the
        release q is quiet at both. Simulated.
      - moderate
      - Not fixed. The outputs are clamped and the common mode held while it rings, and the
-       release has started no limit cycle at any corner in the burst bench or this one. gh has
-       no reset switch, and the helper mirror rings while the line comes up.
+       release has started no limit cycle at any corner in the burst bench or this one. A
+       reset switch from gh to hb, like gp's, left the ring as it was on the schematics with
+       wire loads (0.40 against 0.42 V at fast_cold before the release, scratch copy of
+       b150cca).
      - the wake variant of the burst bench at slow_cold and fast_cold (scratch copies, not in
        CI); signoff/pending (wake_ringing)
    * - 45

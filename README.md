@@ -9,19 +9,19 @@ response that rejects a 6 MHz blocker on the rebound above its notch. A SystemVe
 brings the macro out of power-down. The differentiator's gain-boost loop carries a lag on its
 fast node and takes its bias from a PTAT line, so the filter stays quiet above 50 MHz after the
 reset release, during a 300 uA-peak 6 MHz blocker burst and after it (the burst rows). In the CI
-run of c84f734, with the differentiator extracted, the circuit misses one row, the -3 dB
-bandwidth at slow_hot and fast_cold (1.55 and 2.68 MHz against 1.6 to 2.6 MHz), which the kit's
+run of CIRUN, with the differentiator extracted, the circuit misses one row, the -3 dB
+bandwidth at slow_hot and fast_cold (1.57 and 2.71 MHz against 1.6 to 2.6 MHz), which the kit's
 RC spread puts out of reach without trim. It also misses two stretch rows: the 26 dB rejection
 at 6 MHz at typical and the project's 20 dB stopband from 6 to 30 MHz. Every other row is met,
-among them the burst rows, the Verilog-A model's agreement with the transistors (0.23 dB at
+among them the burst rows, the Verilog-A model's agreement with the transistors (MODELWORST dB at
 worst against 1.5 dB) and the sequencer's bench, reset test and routed timing.
 
-signoff/pending lists each open item with its reason, with design items beside the rows:
-rejection at slow_hot (20.9 dB against the 21 dB aimed at), the outer loop's gain margin and
-the main loop's margin at the corner crossings (Corner crossings), the boost loop's ringing at
-1.5 times the blocker and while the bias comes up before the reset is released, the undrawn
-amplifiers' wire-load estimate, and the feedback amplifier's block bench. The datasheet is
-doc/datasheet.md.
+signoff/pending lists each open item with its reason, with design items beside the rows: the
+biquad's own-loop margin (47.7 degrees at fast_hot against the 48 aimed at) and the outer
+loop's gain margin at one corner crossing (5.96 dB), the boost loop's ringing at 1.3 times the
+blocker and while the bias comes up before the reset is released, the undrawn amplifiers'
+wire-load estimate, the feedback amplifier's block bench, and the amplifier benches' long
+transients at slow_cold. The datasheet is doc/datasheet.md.
 
 ```
             +---------------------- RF 500 ohm || CF 182 pF -----------------------+

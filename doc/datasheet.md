@@ -161,8 +161,8 @@ Wake-up at typical, both starts of the next stage's bias (system bench, same run
 
 Two-tone spectra of both outputs through the Verilog-A model, the 300 uA peak blocker at 6 MHz
 beside the 10 uA tone at 500 kHz, an 80 us coherent record at each corner with that corner's
-parameters (`make spectra` on the model of e99ef2a; the tone reads 4.2 to 5.6 mV and the
-blocker 5.7 to 15.6 mV at each output):
+parameters (`make spectra` on the model of ea07790; the tone reads 4.2 to 5.6 mV and the
+blocker 9.9 to 16.0 mV at each output):
 
 ![two-tone spectra](citra_model_spectra.png)
 
@@ -183,16 +183,15 @@ schematics with estimated wire loads.
 
 ## Not met
 
-- The -3 dB bandwidth leaves the 1.6 to 2.6 MHz window at slow_hot (1.55 MHz) and fast_cold
-  (2.68 MHz). The kit's RC product spans 1.73 to 1 between those corners against a window of
+- The -3 dB bandwidth leaves the 1.6 to 2.6 MHz window at slow_hot (1.57 MHz) and fast_cold
+  (2.71 MHz). The kit's RC product spans 1.73 to 1 between those corners against a window of
   1.63 to 1, and the filter has no trim.
-- The stopband from 6 to 30 MHz holds 15.1 to 18.0 dB, under the project's own stretch row of
-  20 dB, and rejection at typical is 21.7 dB against the specification's stretch goal of 26 dB.
-  Rejection at slow_hot is 20.9 dB, short of the 21 dB that the design aims at every corner.
-- The gain-boost loop is quiet at the specified blocker, but a 450 uA-peak blocker still makes it
-  ring during the burst at slow_cold (10.8 mV above 50 MHz on the outputs), and it rings near
-  200 MHz while its bias comes up from power-down, with the outputs clamped, up to the reset's
-  release at fast_cold (design review, rows 41 and 44).
-- At the corner crossings outside the five corners, the outer loop's gain margin falls to 5.5
-  and 5.7 dB at the hot 1.62 V crossings, and the main loop keeps 45.5 degrees at slow devices
-  with low passives (doc/crossings.md).
+- The stopband from 6 to 30 MHz holds 16.0 to 18.9 dB, under the project's own stretch row of
+  20 dB, and rejection at typical is 21.8 dB against the specification's stretch goal of 26 dB.
+- The gain-boost loop is quiet at the specified blocker, but a 400 uA-peak blocker makes it ring
+  during the burst at slow_cold (5.1 mV above 50 MHz on the outputs, 14.6 mV at 450 uA), and it
+  rings near 200 MHz while its bias comes up from power-down, with the outputs clamped, up to
+  the reset's release at fast_cold (design review, rows 41 and 44).
+- The biquad's own loop keeps 47.7 degrees at fast_hot and 47.2 degrees at the hot 1.62 V
+  crossings, against the 48 degrees that the design aims at, and the outer loop's gain margin is
+  5.96 dB at slow devices with low passives (doc/crossings.md).

@@ -62,8 +62,8 @@ that showed them.
   of rejection at slow_hot and 21.9 dB at typical, and the biquad's own loop keeps 48.1 degrees
   or more (ac and stb, five corners, CI run of 57e3627). The stopband from 6 to 30 MHz stays at
   14.2 to 19.0 dB, short of the 20 dB stretch row, because the amplifiers run out above 20 MHz.
-  Rcx has been 168 ohm since the loops were recentred for the lag on q (Wire loads and the
-  loops recentred).
+  Rcx went to 168 ohm when the loops were recentred for the lag on q, and back to 150 ohm with
+  the PTAT line (Wire loads and the loops recentred).
 - **The filter rang near 59 MHz with the differentiator on the biquad's outputs.** The boost
   loop leans on the impedance that drives C_M, and the class AB outputs are low there. A
   res_high_po of about 100 ohm in each line (citra_isolation) removed the ringing (stb kick,
@@ -156,17 +156,26 @@ their Miller capacitors will then be recentred.
   margin at fast_hot is 11.2 dB against 6.04 dB (scratch copy of 72b3bb8). X's impedance near
   33 MHz lags the returned current. At a fixed current the boost loop is fastest when cold, where
   it rings at the blocker's peaks, and slowest when hot, where the outer loop needs it.
-- **A PTAT line for the boost loop.** The differentiator's 50 uA line now comes from a beta
-  multiplier in the bias cell (weak-inversion pair at 1:8 with 7 kohm), 35 uA at slow_cold,
-  49 uA at slow_hot, 51 uA at fast_cold and 69 uA at fast_hot. An ideal PTAT source in its place
-  first gave the outer loop 0.5 dB more at fast_hot and left the burst at slow_cold quiet (0.89
-  mV). The multiplier gave 1.0 dB, and that margin went back into the feedback amplifier (7.5 pF,
-  Rz 165 ohm): rejection at slow_hot rose from 20.4 to 20.9 dB, the biquad's own loop at the cold
-  crossings from 5.0 to 7.6 dB, and the five corners keep 48.5 degrees and 6.18 dB at worst (ac
-  and stb at f63c823). A kick from nref that stayed on started the line only 2 us after the ramp
-  at slow_cold, after the reset, and the boost branches 5 us after it (startup, scratch copy), so
-  the start-up device now turns off once nptat carries current. The line costs nothing in
-  power-down, where en_b holds nptat and st low and pp high.
+- **A PTAT line for the boost loop.** The differentiator's line now comes from a beta multiplier
+  in the bias cell (weak-inversion pair at 1:8 with 7 kohm). An ideal PTAT source of 50 uA at
+  27 C in its place first gave the outer loop 0.5 dB more at fast_hot and left the burst at
+  slow_cold quiet (0.89 mV). The multiplier at 50 uA gave 1.0 dB, and that margin went back into
+  the feedback amplifier (7.5 pF, Rz 165 ohm): rejection at slow_hot rose from 20.4 to 20.9 dB,
+  the biquad's own loop at the cold crossings from 5.0 to 7.6 dB, and the five corners kept
+  48.5 degrees and 6.18 dB at worst (CI run of c84f734). A kick from nref that stayed on started
+  the line only 2 us after the ramp at slow_cold, after the reset, and the boost branches 5 us
+  after it (startup, scratch copy), so the start-up device now turns off once nptat carries
+  current. The line costs nothing in power-down, where en_b holds nptat and st low and pp high.
+- **The line at 70 uA.** More current in the boost loop lowers X's impedance near 33 MHz, and a
+  60 uA line gave the outer loop another 0.5 dB at fast_hot and at the hot crossings (stb at the
+  five corners and the four crossings, scratch copy of ea07790). At 70 uA (49 uA at slow_cold,
+  97 uA at fast_hot) that margin pays for Rcx back at 150 ohm, which brings rejection at slow_hot
+  to 21 dB, and 4.9 pF in the main amplifier, which keeps its loop at 48 degrees at
+  slow_devices_low_rc. At 80 uA the boost loop fell to 46.5 degrees at fast_cold. The line costs
+  about 0.6 mW at typical and 0.5 pA/rtHz of noise at slow_hot, and the burst stays quiet.
+  Rcx trades rejection against the biquad's own-loop margin near 2 MHz, which is set by the
+  network's Q: at 150 ohm that loop keeps 47.7 degrees at fast_hot, at 160 ohm 48.0 degrees with
+  20.95 dB of rejection at slow_hot.
 
 ## Amplifiers
 
