@@ -161,8 +161,8 @@ Wake-up at typical, both starts of the next stage's bias (system bench, same run
 
 Two-tone spectra of both outputs through the Verilog-A model, the 300 uA peak blocker at 6 MHz
 beside the 10 uA tone at 500 kHz, an 80 us coherent record at each corner with that corner's
-parameters (`make spectra` on the model of ea07790; the tone reads 4.2 to 5.6 mV and the
-blocker 9.9 to 16.0 mV at each output):
+parameters (`make spectra` on the model of a3fc03d; the tone reads 4.2 to 5.6 mV and the
+blocker 9.8 to 15.6 mV at each output):
 
 ![two-tone spectra](citra_model_spectra.png)
 
