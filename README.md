@@ -9,11 +9,11 @@ response that rejects a 6 MHz blocker on the rebound above its notch. A SystemVe
 brings the macro out of power-down. The differentiator's gain-boost loop carries a lag on its
 fast node and takes its bias from a PTAT line, so the filter stays quiet above 50 MHz after the
 reset release, during a 300 uA-peak 6 MHz blocker burst and after it (the burst rows). In the CI
-run of CIRUN, with the differentiator extracted, the circuit misses one row, the -3 dB
+run of a6d73a2, with the differentiator extracted, the circuit misses one row, the -3 dB
 bandwidth at slow_hot and fast_cold (1.57 and 2.71 MHz against 1.6 to 2.6 MHz), which the kit's
 RC spread puts out of reach without trim. It also misses two stretch rows: the 26 dB rejection
 at 6 MHz at typical and the project's 20 dB stopband from 6 to 30 MHz. Every other row is met,
-among them the burst rows, the Verilog-A model's agreement with the transistors (MODELWORST dB at
+among them the burst rows, the Verilog-A model's agreement with the transistors (0.25 dB at
 worst against 1.5 dB) and the sequencer's bench, reset test and routed timing.
 
 signoff/pending lists each open item with its reason, with design items beside the rows: the
@@ -42,7 +42,7 @@ transients at slow_cold. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit c84f734
+The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit a6d73a2
 (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN with only the bandwidth row open,
 and 4 of 4 planted faults caught). Every filter bench simulates the differentiator's extracted
 netlist with the other cells from their schematics and their estimated wire loads, which
@@ -56,40 +56,40 @@ schematic and its estimated wire loads, are in doc/burst_schematic.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated from |
 |---|---|---|---|---|---|---|---| --- |
-| -3 dB bandwidth of the differential transimpedance, core extracted | at least 1.6, at most 2.6 | 2.682 | MHz | fast_cold | 1.552 | 2.682 | missed on the schematic | whole filter, differentiator extracted, other cells schematic |
-| transimpedance at 100 kHz over that at 6 MHz, core extracted | at least 20 | 20.893 | dB | slow_hot | 20.893 | 26.674 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| rejection at 6 MHz, stretch goal | at least 26 | 21.693 | dB | typical | 21.693 | 21.693 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
-| largest differential input impedance from 1 kHz to 6 MHz, stretch goal | at most 40 | 8.8585 | ohm | slow_hot | 6.1108 | 8.8585 | met on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
-| change of a 10 uA 500 kHz tone's output with a 300 uA-peak 6 MHz blocker beside it | at most 1 | 0.017438 | dB | slow_hot | 0.0054278 | 0.017438 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| input-referred differential current noise at 1 MHz, from .noise | at most 10 | 8.3663 | pA/rtHz | slow_hot | 7.4653 | 8.3663 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| -3 dB bandwidth of the differential transimpedance, core extracted | at least 1.6, at most 2.6 | 2.7062 | MHz | fast_cold | 1.5691 | 2.7062 | missed on the schematic | whole filter, differentiator extracted, other cells schematic |
+| transimpedance at 100 kHz over that at 6 MHz, core extracted | at least 20 | 21.074 | dB | slow_hot | 21.074 | 26.754 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| rejection at 6 MHz, stretch goal | at least 26 | 21.788 | dB | typical | 21.788 | 21.788 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
+| largest differential input impedance from 1 kHz to 6 MHz, stretch goal | at most 40 | 9.2878 | ohm | slow_hot | 6.4125 | 9.2878 | met on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
+| change of a 10 uA 500 kHz tone's output with a 300 uA-peak 6 MHz blocker beside it | at most 1 | 0.016066 | dB | slow_cold | 0.0042982 | 0.016066 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| input-referred differential current noise at 1 MHz, from .noise | at most 10 | 8.8595 | pA/rtHz | slow_hot | 7.998 | 8.8595 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | differential transimpedance of a 500 kHz tone after wake-up, whole circuit with its sequencer | at least 59.5, at most 60.5 | 59.849 | dBohm | typical | 59.849 | 59.849 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| differential transimpedance of a 500 kHz tone after wake-up, at every corner | at least 57.5, at most 62.5 | 58.419 | dBohm | fast_cold | 58.419 | 61.048 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| differential transimpedance of a 500 kHz tone after wake-up, at every corner | at least 57.5, at most 62.5 | 58.419 | dBohm | fast_cold | 58.419 | 61.049 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | power-down release to ready | at most 3 | 2.3136 | us | slow_cold | 2.3131 | 2.3136 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| output common mode at ready, distance from its final value | at most 10 | 0.10679 | mV | slow_hot | 0.00086382 | 0.10679 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| supply current in power-down with the 32 MHz clock running, sequencer as transistors, from a transient | at most 5 | 0.66775 | uA | fast_hot | 0.20515 | 0.66775 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| supply power while filtering the tone | at most 17 | 15.443 | mW | typical | 15.443 | 15.443 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the main amplifier's differential loop in the whole filter | at least 45 | 48.756 | deg | fast_cold | 48.756 | 60.724 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the feedback amplifier in the biquad and of the loop through the V-I differentiator, the worse of the two | at least 45 | 48.487 | deg | fast_hot | 48.487 | 50.089 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the main amplifier's common-mode loop | at least 45 | 48.723 | deg | slow_cold | 48.723 | 58.085 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the feedback amplifier's common-mode loop | at least 45 | 68.687 | deg | fast_hot | 68.687 | 72.943 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| phase margin of the V-I differentiator's gain-boost loop | at least 45 | 57.728 | deg | fast_cold | 57.728 | 67.868 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| largest error of a bias branch current 2 us after a 1 us supply ramp, against its settled value | at most 5 | 0.70453 | pct | slow_hot | 0.036063 | 0.70453 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| differential output offset with no input, no trim, fixed-seed mismatch | at least -20, at most 20 | -3.5216 | mV | typical, 3sigma of 30 samples | -3.5216 | 2.5872 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| 6 MHz rejection of the Verilog-A model against the transistors at the same corner | at most 1.5 | 0.22671 | dB | fast_cold | 0.011586 | 0.22671 | met on the schematic | Verilog-A model against the whole filter (differentiator extracted), parameters from the blocks at the corner |
+| output common mode at ready, distance from its final value | at most 10 | 0.10981 | mV | slow_hot | 0.001068 | 0.10981 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| supply current in power-down with the 32 MHz clock running, sequencer as transistors, from a transient | at most 5 | 0.66806 | uA | fast_hot | 0.20515 | 0.66806 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| supply power while filtering the tone | at most 17 | 16.097 | mW | typical | 16.097 | 16.097 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the main amplifier's differential loop in the whole filter | at least 45 | 49.101 | deg | fast_cold | 49.101 | 64.016 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the feedback amplifier in the biquad and of the loop through the V-I differentiator, the worse of the two | at least 45 | 47.709 | deg | fast_hot | 47.709 | 49.375 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the main amplifier's common-mode loop | at least 45 | 49.615 | deg | slow_cold | 49.615 | 58.782 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the feedback amplifier's common-mode loop | at least 45 | 68.694 | deg | fast_hot | 68.694 | 72.976 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| phase margin of the V-I differentiator's gain-boost loop | at least 45 | 50.069 | deg | fast_cold | 50.069 | 66.044 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| largest error of a bias branch current 2 us after a 1 us supply ramp, against its settled value | at most 5 | 0.51357 | pct | slow_hot | 0.19578 | 0.51357 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| differential output offset with no input, no trim, fixed-seed mismatch | at least -20, at most 20 | -3.867 | mV | typical, 3sigma of 30 samples | -3.867 | 2.8687 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| 6 MHz rejection of the Verilog-A model against the transistors at the same corner | at most 1.5 | 0.24604 | dB | fast_cold | 8.8261e-05 | 0.24604 | met on the schematic | Verilog-A model against the whole filter (differentiator extracted), parameters from the blocks at the corner |
 | failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | typical | 0 | 0 | met | sequencer RTL in Icarus Verilog around a model of the analog top |
 | output bits unknown after reset, in Icarus Verilog | at most 0 | 0 |  | typical | 0 | 0 | met | whole filter, differentiator extracted, other cells schematic |
 | violations after routing in the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | typical | 0 | 0 | met | sequencer routed in the stock OpenROAD flow, timed in OpenSTA |
 | worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 14.87 | ns | typical | 14.87 | 14.87 | met | sequencer routed in the stock OpenROAD flow, timed in OpenSTA |
 | worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.149 | ns | typical | 0.149 | 0.149 | met | sequencer routed in the stock OpenROAD flow, timed in OpenSTA |
-| least attenuation against 100 kHz anywhere from 6 to 30 MHz, a stretch row of the project | at least 20 | 15.098 | dB | fast_hot | 15.098 | 17.999 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
-| gain margin of the worst of the filter's six loops, a row of the project | at least 6 | 6.1797 | dB | fast_hot | 6.1797 | 7.3189 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| peak-to-peak differential output above 50 MHz from 0.7 to 0.95 us, after the common-mode reset and the clamp are released, a row of the project | at most 1 | 0.030184 | mV | fast_hot | 0.024392 | 0.030184 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| peak-to-peak output common mode above 50 MHz from 0.7 to 0.95 us, after the common-mode reset and the clamp are released, a row of the project | at most 1 | 0.014326 | mV | slow_cold | 0.00061276 | 0.014326 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| peak-to-peak differential output above 50 MHz from 1.05 to 1.95 us, during a 300 uA-peak 6 MHz blocker burst, a row of the project | at most 5 | 1.0167 | mV | slow_cold | 0.5398 | 1.0167 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| peak-to-peak output common mode above 50 MHz from 1.05 to 1.95 us, during a 300 uA-peak 6 MHz blocker burst, a row of the project | at most 5 | 0.43881 | mV | slow_hot | 0.21239 | 0.43881 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| peak-to-peak differential output above 50 MHz from 2.1 to 2.5 us, after the blocker burst ends at 2 us, a row of the project | at most 1 | 0.01055 | mV | fast_cold | 0.003214 | 0.01055 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| peak-to-peak output common mode above 50 MHz from 2.1 to 2.5 us, after the blocker burst ends at 2 us, a row of the project | at most 1 | 0.0046467 | mV | fast_cold | 0.00094601 | 0.0046467 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| change of the mean supply current from 0.8 to 1 us, before the blocker burst, to 2.4 to 2.6 us, after it, a row of the project | at most 1 | 0.33306 | pct | fast_hot | 0.20029 | 0.33306 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| least attenuation against 100 kHz anywhere from 6 to 30 MHz, a stretch row of the project | at least 20 | 15.982 | dB | fast_hot | 15.982 | 18.924 | missed on the schematic (stretch) | whole filter, differentiator extracted, other cells schematic |
+| gain margin of the worst of the filter's six loops, a row of the project | at least 6 | 6.7183 | dB | fast_hot | 6.7183 | 8.0564 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| peak-to-peak differential output above 50 MHz from 0.7 to 0.95 us, after the common-mode reset and the clamp are released, a row of the project | at most 1 | 0.030003 | mV | slow_hot | 0.023649 | 0.030003 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| peak-to-peak output common mode above 50 MHz from 0.7 to 0.95 us, after the common-mode reset and the clamp are released, a row of the project | at most 1 | 0.013609 | mV | slow_cold | 0.00055302 | 0.013609 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| peak-to-peak differential output above 50 MHz from 1.05 to 1.95 us, during a 300 uA-peak 6 MHz blocker burst, a row of the project | at most 5 | 0.69168 | mV | slow_cold | 0.31512 | 0.69168 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| peak-to-peak output common mode above 50 MHz from 1.05 to 1.95 us, during a 300 uA-peak 6 MHz blocker burst, a row of the project | at most 5 | 0.33435 | mV | slow_hot | 0.11909 | 0.33435 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| peak-to-peak differential output above 50 MHz from 2.1 to 2.5 us, after the blocker burst ends at 2 us, a row of the project | at most 1 | 0.012014 | mV | fast_hot | 0.0050158 | 0.012014 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| peak-to-peak output common mode above 50 MHz from 2.1 to 2.5 us, after the blocker burst ends at 2 us, a row of the project | at most 1 | 0.0012385 | mV | fast_cold | 0.00085486 | 0.0012385 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| change of the mean supply current from 0.8 to 1 us, before the blocker burst, to 2.4 to 2.6 us, after it, a row of the project | at most 1 | 0.36189 | pct | slow_hot | 0.2443 | 0.36189 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 
 ## Use
 
@@ -110,13 +110,13 @@ below must be on the PATH.
 | `make spectra` | the two-tone spectra of the Verilog-A model at the five corners, each with the parameters that the model bench takes at that corner (doc/citra_model_spectra.png) |
 | `make datasheet-plots` | the datasheet's curves from the records of a run (RUN=build/signoff/citra by default) |
 
-`make check` is what CI runs (`.ci/run`, which installs the Python packages first). It took 5.6
-minutes on 8 cores in the CI run of c84f734: 232 s for the filter's rows, 45 s for its planted
+`make check` is what CI runs (`.ci/run`, which installs the Python packages first). It took 7.2
+minutes on 8 cores in the CI run of a6d73a2: 304 s for the filter's rows, 64 s for its planted
 faults and about a minute for the differentiator's configuration, which runs only the
 small-signal part of its block bench. The design notes (Benches and measurement, Run times)
 give each bench's time at each corner.
-In that run the model bench took about 0.6 minutes over the five corners, seqsim about a second
-and seqflow about 0.5 minutes. `make typical` takes about 1.6 minutes on one core once
+In that run the model bench took about 0.9 minutes over the five corners, seqsim about a second
+and seqflow about 0.7 minutes. `make typical` takes about 1.6 minutes on one core once
 `make build` has been run (1 min 38 s on 9f48ca4). The verdict is the last line of `signoff run`, and
 the pending list is printed after it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending with its reason. The results table of the

@@ -5,8 +5,8 @@ It takes the differential current of a passive mixer at two virtual grounds and 
 differential voltage at 60 dBohm (500 ohm per side) in a 2 MHz channel. Its response is a
 third-order inverse Chebyshev low-pass. The notch, the zero of the transimpedance, lies between
 3.0 MHz (slow_hot) and 5.1 MHz (fast_cold) over the corners and at 3.8 MHz at typical (ac bench
-in the CI run of c84f734). A blocker at 6 MHz falls on the notch's rebound, where the same run
-rejects it by 20.9 dB or more at every corner. A first-order RF || CF stage
+in the CI run of a6d73a2). A blocker at 6 MHz falls on the notch's rebound, where the same run
+rejects it by 21.0 dB or more at every corner. A first-order RF || CF stage
 around the main amplifier carries the band, and an active path in its feedback (a biquad around
 the feedback amplifier, driving a V-I differentiator) returns the blocker current to the virtual
 grounds. The differentiator's gain-boost loop has a lag on its fast node and a PTAT bias line,
@@ -62,7 +62,7 @@ fast_cold and fast_hot (ff, 1.98 V, -40 C and 85 C, low passives).
 
 ## Electrical characteristics
 
-Figures are from `signoff run signoff/citra.toml` in the CI run of c84f734, whose circuit is the
+Figures are from `signoff run signoff/citra.toml` in the CI run of a6d73a2, whose circuit is the
 one described here. Every filter figure simulates the whole macro with the differentiator's
 extracted netlist and the other cells from their schematics with estimated wire loads (source E
 in the table). Min, typ and max are over the corners that the row is judged at, and typ is the
@@ -71,37 +71,37 @@ typical corner.
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | transimpedance, differential | 500 kHz tone after wake-up | 58.42 | 59.85 | 61.05 | 57.5 to 62.5 (59.5 to 60.5 at typical) | dBohm | E |
-| -3 dB bandwidth | | 1.552 | 2.007 | 2.682 | 1.6 to 2.6 | MHz | E |
-| rejection at 6 MHz | against 100 kHz | 20.89 | 21.69 | 26.67 | at least 20 | dB | E |
-| stopband, 6 to 30 MHz | least attenuation against 100 kHz | 15.10 | 16.64 | 18.00 | at least 20 (project's stretch row) | dB | E |
-| tone shift under a blocker | 10 uA at 500 kHz beside 300 uA peak at 6 MHz | 0.005 | 0.011 | 0.017 | at most 1 | dB | E |
-| input-referred current noise | 1 MHz, typical and slow_hot | 7.47 | 7.47 | 8.37 | at most 10 | pA/rtHz | E |
-| differential input impedance | largest from 1 kHz to 6 MHz | 6.11 | 7.59 | 8.86 | at most 40 (stretch) | ohm | E |
-| active power | typical, filtering the tone | | 15.44 | | at most 17 | mW | E |
+| -3 dB bandwidth | | 1.569 | 2.026 | 2.706 | 1.6 to 2.6 | MHz | E |
+| rejection at 6 MHz | against 100 kHz | 21.07 | 21.79 | 26.75 | at least 20 | dB | E |
+| stopband, 6 to 30 MHz | least attenuation against 100 kHz | 15.98 | 17.56 | 18.92 | at least 20 (project's stretch row) | dB | E |
+| tone shift under a blocker | 10 uA at 500 kHz beside 300 uA peak at 6 MHz | 0.004 | 0.010 | 0.016 | at most 1 | dB | E |
+| input-referred current noise | 1 MHz, typical and slow_hot | 8.00 | 8.00 | 8.86 | at most 10 | pA/rtHz | E |
+| differential input impedance | largest from 1 kHz to 6 MHz | 6.41 | 7.97 | 9.29 | at most 40 (stretch) | ohm | E |
+| active power | typical, filtering the tone | | 16.10 | | at most 17 | mW | E |
 | power-down supply current | clock running | 0.205 | 0.233 | 0.668 | at most 5 | uA | E |
 | wake-up time | pd release to ready | 2.313 | 2.313 | 2.314 | at most 3 | us | E |
-| output common mode at ready | distance from its final value | 0.001 | 0.010 | 0.107 | at most 10 | mV | E |
-| output offset | 30 fixed-seed mismatch samples, typical, 3 sigma | -3.52 | | 2.59 | -20 to 20 | mV | E |
-| phase margin, main loop | | 48.8 | 55.8 | 60.7 | at least 45 | deg | E |
-| phase margin, feedback amplifier and active path | worse of the two | 48.5 | 49.3 | 50.1 | at least 45 | deg | E |
-| phase margin, common-mode loops | main, feedback | 48.7 | 56.2 | 72.9 | at least 45 | deg | E |
-| phase margin, differentiator's gain boost | | 57.7 | 64.0 | 67.9 | at least 45 | deg | E |
-| gain margin, worst of six loops | | 6.18 | 6.79 | 7.32 | at least 6 (project's row) | dB | E |
-| bias start-up | branch error 2 us after a 1 us supply ramp | 0.04 | 0.52 | 0.70 | at most 5 | pct | E |
-| content above 50 MHz after the reset release | differential, peak to peak, 0.70 to 0.95 us | 0.024 | 0.028 | 0.030 | at most 1 (project's row) | mV | E |
-| content above 50 MHz during a blocker burst | 300 uA peak at 6 MHz, differential, peak to peak | 0.54 | 0.79 | 1.02 | at most 5 (project's row) | mV | E |
-| content above 50 MHz after the burst | differential, peak to peak, 0.1 to 0.5 us after it | 0.003 | 0.009 | 0.011 | at most 1 (project's row) | mV | E |
-| supply current after the burst | change against before it | 0.20 | 0.23 | 0.33 | at most 1 (project's row) | pct | E |
-| model against transistors, 6 MHz rejection | absolute difference at the same corner | 0.012 | 0.018 | 0.227 | at most 1.5 | dB | M |
+| output common mode at ready | distance from its final value | 0.001 | 0.011 | 0.110 | at most 10 | mV | E |
+| output offset | 30 fixed-seed mismatch samples, typical, 3 sigma | -3.87 | | 2.87 | -20 to 20 | mV | E |
+| phase margin, main loop | | 49.1 | 57.5 | 64.0 | at least 45 | deg | E |
+| phase margin, feedback amplifier and active path | worse of the two | 47.7 | 48.6 | 49.4 | at least 45 | deg | E |
+| phase margin, common-mode loops | main, feedback | 49.6 | 57.0 | 73.0 | at least 45 | deg | E |
+| phase margin, differentiator's gain boost | | 50.1 | 58.6 | 66.0 | at least 45 | deg | E |
+| gain margin, worst of six loops | | 6.72 | 7.43 | 8.06 | at least 6 (project's row) | dB | E |
+| bias start-up | branch error 2 us after a 1 us supply ramp | 0.20 | 0.45 | 0.51 | at most 5 | pct | E |
+| content above 50 MHz after the reset release | differential, peak to peak, 0.70 to 0.95 us | 0.024 | 0.027 | 0.030 | at most 1 (project's row) | mV | E |
+| content above 50 MHz during a blocker burst | 300 uA peak at 6 MHz, differential, peak to peak | 0.32 | 0.47 | 0.69 | at most 5 (project's row) | mV | E |
+| content above 50 MHz after the burst | differential, peak to peak, 0.1 to 0.5 us after it | 0.005 | 0.007 | 0.012 | at most 1 (project's row) | mV | E |
+| supply current after the burst | change against before it | 0.24 | 0.25 | 0.36 | at most 1 (project's row) | pct | E |
+| model against transistors, 6 MHz rejection | absolute difference at the same corner | 0.000 | 0.000 | 0.246 | at most 1.5 | dB | M |
 | sequencer, failed checks | seqsim, 306 checks | | 0 | | 0 | | L |
 | sequencer, output bits unknown after reset | Icarus, four-state | | 0 | | 0 | | L |
 | sequencer, route violations | stock OpenROAD flow, sky130_fd_sc_hd | | 0 | | 0 | | L |
 | sequencer, worst setup slack | 32 MHz, slow and fast Liberty, 5% derate | | 14.87 | | at least 0 | ns | L |
 | sequencer, worst hold slack | 32 MHz, slow and fast Liberty, 5% derate | | 0.149 | | at least 0 | ns | L |
 
-The common-mode content above 50 MHz is at most 0.014 mV after the release, 0.44 mV during the
-burst and 0.005 mV after it, in the same run. The same burst on the schematics, with every cell's
-estimated wire loads, reads at most 1.13 mV during the burst (doc/burst_schematic.md).
+The common-mode content above 50 MHz is at most 0.014 mV after the release, 0.33 mV during the
+burst and 0.001 mV after it, in the same run. The same burst on the schematics, with every cell's
+estimated wire loads, reads at most 0.78 mV during the burst (doc/burst_schematic.md).
 
 Source M is the Verilog-A model (model/citra_tia.va, compiled by OpenVAF) with its parameters
 taken at the same corner from the blocks' own simulations, against the transistor filter in the
@@ -143,7 +143,7 @@ final value.
 ## Curves
 
 Transimpedance at the five corners, with the bandwidth window and the 6 MHz point (ac bench, CI
-run of c84f734, `make datasheet-plots`):
+run of a6d73a2, `make datasheet-plots`):
 
 ![transimpedance](datasheet_transimpedance.png)
 
@@ -176,7 +176,7 @@ The V-I differentiator is drawn (layout/citra_vi_diff.tcl): the NMOS and PMOS mi
 common-centroid rows with dummies, the two C_M as a common-centroid array of 36 unit MIMs, and
 the gain-boost devices, resistors, the lag on each fast node and the switches beside them. It
 covers 104,280 um2 (301.4 by 346.0 um), is clean in Magic and KLayout DRC and matches in netgen
-LVS (signoff/vi_diff.toml in the CI run of c84f734). The other blocks are simulated from their
+LVS (signoff/vi_diff.toml in the CI run of a6d73a2). The other blocks are simulated from their
 schematics with estimated wire loads.
 
 ![layout](citra_vi_diff.png)

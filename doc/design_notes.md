@@ -434,28 +434,28 @@ their Miller capacitors will then be recentred.
 
 ### Run times
 
-Each bench's time in minutes at each corner in the CI run of c84f734 (`.ci/run` on a clean clone,
+Each bench's time in minutes at each corner in the CI run of a6d73a2 (`.ci/run` on a clean clone,
 8 cores), written by `python3 -m design.bench_times build/signoff/citra` from the run folders.
 A deck's run is one ngspice thread, so its time is its CPU time; the model and seqflow commands
-run their own simulations inside it. The whole filter configuration took 232 s of wall time for
-its rows and 45 s for its four planted faults, and the differentiator's configuration about
-1 minute, so `make check` ran in 5.6 minutes.
+run their own simulations inside it. The whole filter configuration took 304 s of wall time for
+its rows and 64 s for its four planted faults, and the differentiator's configuration about
+1 minute, so `make check` ran in 7.2 minutes.
 
 | Bench | typical | slow_hot | slow_cold | fast_cold | fast_hot | samples | total |
 |---|---|---|---|---|---|---|---|
-| ac | 0.04 | 0.05 | 0.05 | 0.04 | 0.04 |  | 0.22 |
-| blocker | 0.15 | 0.15 | 0.18 | 0.16 | 0.14 |  | 0.78 |
-| burst | 1.72 | 1.73 | 1.67 | 1.73 | 1.75 |  | 8.59 |
-| idle | 0.60 | 0.62 | 0.65 | 0.64 | 0.64 |  | 3.14 |
-| model | 0.13 | 0.10 | 0.15 | 0.13 | 0.11 |  | 0.62 |
-| noise | 0.07 | 0.07 |  |  |  |  | 0.14 |
-| offset |  |  |  |  |  | 30 x 0.03 | 1.03 |
-| seqflow | 0.52 |  |  |  |  |  | 0.52 |
+| ac | 0.04 | 0.07 | 0.06 | 0.05 | 0.07 |  | 0.29 |
+| blocker | 0.18 | 0.16 | 0.22 | 0.17 | 0.18 |  | 0.90 |
+| burst | 2.07 | 2.21 | 2.23 | 2.16 | 2.23 |  | 10.90 |
+| idle | 0.97 | 0.95 | 0.90 | 0.92 | 0.75 |  | 4.49 |
+| model | 0.17 | 0.14 | 0.24 | 0.17 | 0.18 |  | 0.91 |
+| noise | 0.07 | 0.08 |  |  |  |  | 0.14 |
+| offset |  |  |  |  |  | 30 x 0.04 | 1.33 |
+| seqflow | 0.68 |  |  |  |  |  | 0.68 |
 | seqsim | 0.01 |  |  |  |  |  | 0.01 |
-| startup | 0.10 | 0.10 | 0.10 | 0.27 | 0.12 |  | 0.68 |
-| stb | 0.39 | 0.42 | 0.47 | 0.40 | 0.37 |  | 2.06 |
-| system | 1.40 | 1.49 | 1.24 | 2.41 | 1.62 |  | 8.16 |
+| startup | 0.14 | 0.12 | 0.19 | 0.42 | 0.15 |  | 1.02 |
+| stb | 0.45 | 0.46 | 0.56 | 0.51 | 0.51 |  | 2.49 |
+| system | 2.07 | 1.52 | 2.06 | 3.45 | 2.04 |  | 11.15 |
 
-The burst and system benches are the long ones, 1.7 and 1.2 to 2.4 minutes a corner, and they
-set the wall time when the corners run side by side. A further bench at a 0.05 ns step over
-about 2.6 us adds about 1.7 minutes a corner.
+The burst and system benches are the long ones, about 2.2 and 1.5 to 3.5 minutes a corner, and
+they set the wall time when the corners run side by side. A further bench at a 0.05 ns step
+over about 2.6 us adds about 2 minutes a corner.
