@@ -92,9 +92,10 @@ XMgp_off_p gpp bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMgp_off_n gpn bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
-* 4.9 pF Miller capacitors for about 185 MHz at typical; with the wire loads 4.35 pF left the
-* loop 45 degrees at fast_cold, and 4.7 pF 45.5 degrees at slow_devices_low_rc. Rz is a few times 1/gm of the output
-* stage, so its zero sits near the output pole and the loop gain does not flatten above it.
+* 4.9 pF Miller capacitors for about 185 MHz at typical. With the wire loads 4.35 pF left the
+* loop 45 degrees at fast_cold, and 4.7 pF 45.5 degrees at slow_devices_low_rc. Rz is a few
+* times 1/gm of the output stage, so its zero sits near the output pole and the loop gain does
+* not flatten above it.
 * Rz = 0 left 38 deg and 5.7 dB at fast_cold. The first cut's 370 ohm flattened the loop gain
 * until it crossed unity again near 530 MHz.
 XRz_p x1p zp vss sky130_fd_pr__res_high_po w=5.73 l=0.32 ; 91 ohm

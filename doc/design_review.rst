@@ -445,7 +445,7 @@ amp_feedback) at the corners named.
      - The lag of row 37, and the drawn cell's schematic is simulated with estimated wire loads
        (design/wire_loads.py, build/wired). With both, the schematics are quiet after the
        release, during the burst and after it at the five corners.
-     - make burst-schematic (doc/burst_schematic.md)
+     - make burst-schematic (Burst on the schematics)
    * - 40
      - The amplifiers carry no wire loads, which the specification asks of every schematic.
        With 0.25 fF per um of attached device width on their internal nodes, stb at fast_hot

@@ -70,20 +70,15 @@ def test_blocker_switched_at_zero_crossings_reads_near_zero():
         assert content(signal, window) < 10e-6
 
 
-def test_content_after_the_burst_only():
-    ringing = 1e-3 * np.sin(2 * np.pi * 230e6 * TIME) * between(2.05e-6, 2.6e-6)
-    signal = quiet() + ringing
-    assert content(signal, burst.WINDOWS["after"]) == pytest.approx(2e-3, rel=0.03)
-    assert content(signal, burst.WINDOWS["burst"]) < 0.1e-3
-    assert content(signal, burst.WINDOWS["release"]) < 10e-6
-
-
-def test_content_during_the_burst_only():
-    ringing = 1e-3 * np.sin(2 * np.pi * 230e6 * TIME) * between(1e-6, 2e-6)
-    signal = quiet() + ringing
-    assert content(signal, burst.WINDOWS["burst"]) == pytest.approx(2e-3, rel=0.03)
-    assert content(signal, burst.WINDOWS["after"]) < 0.1e-3
-    assert content(signal, burst.WINDOWS["release"]) < 0.1e-3
+@pytest.mark.parametrize("span, inside, outside", [
+    ((2.05e-6, 2.6e-6), "after", {"burst": 0.1e-3, "release": 10e-6}),
+    ((1e-6, 2e-6), "burst", {"after": 0.1e-3, "release": 0.1e-3}),
+])
+def test_content_in_its_own_window_only(span, inside, outside):
+    signal = quiet() + 1e-3 * np.sin(2 * np.pi * 230e6 * TIME) * between(*span)
+    assert content(signal, burst.WINDOWS[inside]) == pytest.approx(2e-3, rel=0.03)
+    for window, bound in outside.items():
+        assert content(signal, burst.WINDOWS[window]) < bound
 
 
 def test_release_and_after_in_both_orders():

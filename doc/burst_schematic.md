@@ -21,7 +21,8 @@ the 300 uA-peak 6 MHz burst (1.05 to 1.95 us) and after it (2.10 to 2.50 us).
 | fast_hot | 0.029 / 0.002 | 0.48 / 0.20 | 0.013 / 0.001 | 10.522, 10.488 | 0.32 |
 | limit | 1 / 1 | 5 / 5 | 1 / 1 | | 1 |
 
-Every case is met, and the schematics read close to the extracted cell in CI (doc/datasheet.md).
+Every case is met, and the schematics read close to the extracted cell in CI (CITRA datasheet,
+Electrical characteristics).
 The drawing puts 254 fF on q, most of it coupling to gp and gh beside Cc and Ch and about 70 fF
 to the rails, where the line estimate puts 116 fF to vss. Before the lag on q, and with wire
 loads on the differentiator alone, the same target read 26.9 mV during the burst at slow_cold

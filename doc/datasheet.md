@@ -101,7 +101,7 @@ typical corner.
 
 The common-mode content above 50 MHz is at most 0.014 mV after the release, 0.33 mV during the
 burst and 0.001 mV after it, in the same run. The same burst on the schematics, with every cell's
-estimated wire loads, reads at most 0.78 mV during the burst (doc/burst_schematic.md).
+estimated wire loads, reads at most 0.78 mV during the burst (Burst on the schematics).
 
 Source M is the Verilog-A model (model/citra_tia.va, compiled by OpenVAF) with its parameters
 taken at the same corner from the blocks' own simulations, against the transistor filter in the
@@ -194,4 +194,4 @@ schematics with estimated wire loads.
   the reset's release at fast_cold (design review, rows 41 and 44).
 - The biquad's own loop keeps 47.7 degrees at fast_hot and 47.2 degrees at the hot 1.62 V
   crossings, against the 48 degrees that the design aims at, and the outer loop's gain margin is
-  5.96 dB at slow devices with low passives (doc/crossings.md).
+  5.96 dB at slow devices with low passives (Corner crossings).

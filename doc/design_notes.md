@@ -307,7 +307,7 @@ their Miller capacitors will then be recentred.
 - **The schematic's oscillation after the reset.** With the cell's schematic and no wire loads
   the boost loop oscillated near 294 MHz after cm_rst fell at slow_cold and fast_cold. With the
   lag and the estimated wire loads, the schematic is quiet after the release at the five corners
-  (make burst-schematic, doc/burst_schematic.md).
+  (make burst-schematic, Burst on the schematics).
 
 ## Model
 
