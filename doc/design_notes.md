@@ -120,8 +120,8 @@ differentiator: `python3 -m design.wire_loads factor` sums the extracted capacit
 internal net and the width of the devices attached to it, and fits a line through the 17 nets
 that carry devices, X left out because it holds C_M's plate. The line is 108 fF plus 0.054 fF
 per um of attached width (109 fF and 0.055 fF/um on the redrawn cell with the lag). Routing
-sets most of a net's load, so a narrow gate net such as gh carries 112 fF and the 276 um
-boost net a 78 fF. The ratio of the sums is 0.96 fF/um, but most of that is the fixed part, and
+sets most of a net's load, so a narrow gate net such as gh carries 112 fF and the boost net a,
+with 276 um of devices, 78 fF. The ratio of the sums is 0.96 fF/um, but most of that is the fixed part, and
 scaled by width it would put 2.9 pF on the main amplifier's 3 mm cascode nodes where the line
 gives 270 fF. The loads are written into each cell by `python3 -m design.wire_loads loads`.
 
@@ -174,8 +174,8 @@ their Miller capacitors will then be recentred.
   slow_devices_low_rc. At 80 uA the boost loop fell to 46.5 degrees at fast_cold. The line costs
   about 0.6 mW at typical and 0.5 pA/rtHz of noise at slow_hot, and the burst stays quiet.
   Rcx trades rejection against the biquad's own-loop margin near 2 MHz, which is set by the
-  network's Q: at 150 ohm that loop keeps 47.7 degrees at fast_hot, at 160 ohm 48.0 degrees with
-  20.95 dB of rejection at slow_hot.
+  network's Q: at 150 ohm that loop keeps 47.7 degrees at fast_hot, and at 160 ohm (with an
+  80 uA line) 48.0 degrees with 20.95 dB of rejection at slow_hot.
 
 ## Amplifiers
 
