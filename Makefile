@@ -110,22 +110,17 @@ crossings: build
 
 # The burst bench at the five corners with every cell simulated from its schematic and wire loads.
 # LVS refuses ideal capacitors in a drawn cell's schematic, so the differentiator's loaded copy is
-# generated in build/wired beside copies of the other three cells.
+# generated in build/wired; the undrawn cells carry their own.
 BURST_CORNERS := typical slow_hot slow_cold fast_cold fast_hot
-WIRED := $(foreach cell,citra_bias citra_ota_main citra_ota_fb citra_vi_diff,build/wired/$(cell).spice)
 
 build/wired/citra_vi_diff.spice: cells/citra_vi_diff.spice design/wire_loads.py
 	mkdir -p $(@D)
 	$(PYTHON) -m design.wire_loads wired $< citra_vi_diff > $@.tmp
 	mv $@.tmp $@
 
-build/wired/%.spice: cells/%.spice
-	mkdir -p $(@D)
-	cp $< $@
-
 burst-schematic: JOBS = 4
-burst-schematic: build $(WIRED)
-	$(call record_benches,signoff/citra.toml,burst,$(BURST_CORNERS),--schematic -D schematics=build/wired,burst_schematic)
+burst-schematic: build build/wired/citra_vi_diff.spice
+	$(call record_benches,signoff/citra.toml,burst,$(BURST_CORNERS),--schematic -D vi_diff_schematic=build/wired/citra_vi_diff.spice,burst_schematic)
 	grep -h "^burst [a-z_]*: \|^row" build/burst_schematic.log
 
 # The datasheet's curves from the records of one run of signoff/citra.toml (RUN, by default the

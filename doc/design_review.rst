@@ -484,7 +484,9 @@ amp_feedback) at the corners named.
        copy of 15fcb9c.
      - moderate
      - Not fixed. The estimate stays the line read from the drawn cell, and the amplifiers'
-       drawings will decide their loads, after which the Miller capacitors are recentred.
+       drawings will decide their loads, after which the Miller capacitors are recentred. With
+       the 4.9 pF of row 40 and the heavier estimate the main loop keeps 45.8 and 45.4 degrees
+       there (stb on a copy of 94764d0).
      - stb at the five corners and make crossings; signoff/pending (wire_load_estimate)
    * - 43
      - The recentring that pays for the lag costs rejection margin: 20.4 dB at slow_hot at

@@ -166,8 +166,9 @@ blocker 9.8 to 15.6 mV at each output):
 
 ![two-tone spectra](citra_model_spectra.png)
 
-The model follows the transistors within 0.1 dB up to 10 MHz at typical, but it differs by up to
-1.4 dB at the notch and by 1 to 3 dB above 20 MHz, and it carries no noise, power-down or
+At typical the model follows the transistors within 0.1 dB up to 2.5 MHz and within 0.16 dB
+from 6 to 20 MHz, but it differs by up to 1.5 dB at the notch and 1.8 dB between 20 and 100 MHz
+(the model bench's ac records in the CI run of a6d73a2), and it carries no noise, power-down or
 large-signal class AB behaviour.
 
 ## Layout

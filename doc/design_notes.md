@@ -131,9 +131,10 @@ coupling capacitors on both their nets as if they went to ground, and most of th
 the fringe of the MIMs beside those nets. A kit-generated pfet_01v8 of 180 fingers, extracted
 alone in Magic, carries about 0.15 fF per um on each of its drain and source from stripe to
 stripe, and its well 109 fF to the substrate, which on the input pairs sits on the tail. With
-108 fF plus 0.15 fF/um the main loop keeps 45.5 degrees at fast_cold and 44.2 degrees at
-slow_devices_low_rc (stb, on a copy of 15fcb9c). The amplifiers' drawings will decide, and
-their Miller capacitors will then be recentred.
+108 fF plus 0.15 fF/um the main loop kept 45.5 degrees at fast_cold and 44.2 degrees at
+slow_devices_low_rc with 4.7 pF (stb, on a copy of 15fcb9c), and keeps 45.8 and 45.4 degrees
+with 4.9 pF (on a copy of 94764d0). The amplifiers' drawings will decide, and their Miller
+capacitors will then be recentred.
 
 - **The wire loads took the loops under their targets.** With the loads in the three undrawn
   cells and the lag below in the differentiator, the main loop fell to 45.0 degrees at
@@ -308,6 +309,12 @@ their Miller capacitors will then be recentred.
   the boost loop oscillated near 294 MHz after cm_rst fell at slow_cold and fast_cold. With the
   lag and the estimated wire loads, the schematic is quiet after the release at the five corners
   (make burst-schematic, Burst on the schematics).
+- **The ring while the bias comes up stays (open).** From power-down, q rings near 200 MHz while
+  the line and the boost branches come up, before cm_rst is released: 0.40 V peak to peak above
+  50 MHz at fast_cold in the last 0.15 us before the release (burst bench started from power-down,
+  scratch copy of b150cca). A reset switch from gh to hb, like gp's, left it at 0.40 V against
+  0.42 V on the schematics with wire loads, so it was not added. The outputs are clamped, and q
+  is quiet 0.05 us after the release.
 
 ## Model
 
