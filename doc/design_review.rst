@@ -522,6 +522,12 @@ amp_feedback) at the corners named.
        figures (2.0 kohm, 165 ohm for the Rz now drawn, 168 ohm). The figures came from
        simulations of the model and stand.
      - none; read at review
+   * - 46
+     - The documents gave the power-down current without saying that the sequencer's kit cells
+       carry no wiring, and did not say that power-up needs pd or rst_n asserted.
+     - moderate
+     - Both stated in the datasheet and README.
+     - none; read at review
 
 Cases worked in the first two readings that held: tail headroom at slow_cold (67, 58 and 62 mV
 above Vdsat), VOCM wake-up (0.27 us time constant, settled before ready), the 29.5 uA of the bench

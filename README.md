@@ -44,15 +44,18 @@ transients at slow_cold. The datasheet is doc/datasheet.md.
 
 The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit a6d73a2
 (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN with only the bandwidth row open,
-and 4 of 4 planted faults caught). Every filter bench simulates the differentiator's extracted
-netlist with the other cells from their schematics and their estimated wire loads, which
-signoff reports as "on the schematic". The worst corner is named in each row, and the open rows
-stand in signoff/pending with their reasons. The differentiator's own row (signoff/vi_diff.toml,
-the transadmittance error at 6 MHz on its extracted netlist) is met in the same run, at 2.7 to
-8.9% against 10% with the worst at slow_hot, and that configuration ends SIGNOFF PASS with Magic
-and KLayout DRC, LVS and its planted layout fault. The drawn cell covers 104,280 um2
-(doc/citra_vi_diff.png). The same burst rows on the schematics, with the differentiator's
-schematic and its estimated wire loads, are in doc/burst_schematic.md.
+and 4 of 4 planted faults caught); only the power-down row's last column is longer than the
+run's. Every filter bench simulates the differentiator's extracted netlist with the other analog
+cells from their schematics and their estimated wire loads, which signoff reports as "on the
+schematic". The power-down row also simulates the sequencer's kit cells, from their schematic
+netlists with no wiring capacitance. The running clock charges that wiring in power-down, so a
+drawn sequencer draws more than the row's figure. The worst corner is named in each row, and the
+open rows stand in signoff/pending with their reasons. The differentiator's own row
+(signoff/vi_diff.toml, the transadmittance error at 6 MHz on its extracted netlist) is met in the
+same run, at 2.7 to 8.9% against 10% with the worst at slow_hot, and that configuration ends
+SIGNOFF PASS with Magic and KLayout DRC, LVS and its planted layout fault. The drawn cell covers
+104,280 um2 (doc/citra_vi_diff.png). The same burst rows on the schematics, with the
+differentiator's schematic and its estimated wire loads, are in doc/burst_schematic.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Simulated from |
 |---|---|---|---|---|---|---|---| --- |
@@ -66,7 +69,7 @@ schematic and its estimated wire loads, are in doc/burst_schematic.md.
 | differential transimpedance of a 500 kHz tone after wake-up, at every corner | at least 57.5, at most 62.5 | 58.419 | dBohm | fast_cold | 58.419 | 61.049 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | power-down release to ready | at most 3 | 2.3136 | us | slow_cold | 2.3131 | 2.3136 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | output common mode at ready, distance from its final value | at most 10 | 0.10981 | mV | slow_hot | 0.001068 | 0.10981 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
-| supply current in power-down with the 32 MHz clock running, sequencer as transistors, from a transient | at most 5 | 0.66806 | uA | fast_hot | 0.20515 | 0.66806 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
+| supply current in power-down with the 32 MHz clock running, sequencer as transistors, from a transient | at most 5 | 0.66806 | uA | fast_hot | 0.20515 | 0.66806 | met on the schematic | whole filter, differentiator extracted, other cells schematic, sequencer's kit cells from their schematic netlists with no wiring |
 | supply power while filtering the tone | at most 17 | 16.097 | mW | typical | 16.097 | 16.097 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | phase margin of the main amplifier's differential loop in the whole filter | at least 45 | 49.101 | deg | fast_cold | 49.101 | 64.016 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | phase margin of the feedback amplifier in the biquad and of the loop through the V-I differentiator, the worse of the two | at least 45 | 47.709 | deg | fast_hot | 47.709 | 49.375 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
@@ -161,8 +164,8 @@ design/synthesis.py.
 | outp, outn | output | differential voltage, common mode at VOCM |
 | iref | input | 10 uA reference current, opened in power-down |
 | clk | input | 32 MHz wake-up clock |
-| rst_n | input | asynchronous reset, active low |
-| pd | input | power-down, high |
+| rst_n | input | asynchronous reset, active low. The sequencer has no power-on reset. Hold pd high or rst_n low while the supply rises. |
+| pd | input | power-down, high. Hold pd high, or rst_n low, while the supply rises. |
 | ready | output | high once the filter has settled after power-down |
 
 ## Files

@@ -41,8 +41,8 @@ every bias current, and a SystemVerilog sequencer clocked at 32 MHz wakes the fi
 | outp, outn | output | differential voltage, common mode at VOCM |
 | iref | input | 10 uA reference current, opened in power-down |
 | clk | input | 32 MHz wake-up clock |
-| rst_n | input | asynchronous reset, active low |
-| pd | input | power-down, active high |
+| rst_n | input | asynchronous reset, active low. The sequencer has no power-on reset. Hold pd high or rst_n low while the supply rises. |
+| pd | input | power-down, active high. Hold pd high, or rst_n low, while the supply rises. |
 | ready | output | high once the filter has settled after power-down |
 
 ## Operating conditions
@@ -64,9 +64,11 @@ fast_cold and fast_hot (ff, 1.98 V, -40 C and 85 C, low passives).
 
 Figures are from `signoff run signoff/citra.toml` in the CI run of a6d73a2, whose circuit is the
 one described here. Every filter figure simulates the whole macro with the differentiator's
-extracted netlist and the other cells from their schematics with estimated wire loads (source E
-in the table). Min, typ and max are over the corners that the row is judged at, and typ is the
-typical corner.
+extracted netlist and the other analog cells from their schematics with estimated wire loads
+(source E in the table). The power-down row also simulates the sequencer's kit cells, from their
+schematic netlists with no wiring capacitance. The running clock charges that wiring in
+power-down, so a drawn sequencer draws more than the row's figure. Min, typ and max are over the
+corners that the row is judged at, and typ is the typical corner.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +80,7 @@ typical corner.
 | input-referred current noise | 1 MHz, typical and slow_hot | 8.00 | 8.00 | 8.86 | at most 10 | pA/rtHz | E |
 | differential input impedance | largest from 1 kHz to 6 MHz | 6.41 | 7.97 | 9.29 | at most 40 (stretch) | ohm | E |
 | active power | typical, filtering the tone | | 16.10 | | at most 17 | mW | E |
-| power-down supply current | clock running | 0.205 | 0.233 | 0.668 | at most 5 | uA | E |
+| power-down supply current | clock running, sequencer's kit cells without wiring | 0.205 | 0.233 | 0.668 | at most 5 | uA | E |
 | wake-up time | pd release to ready | 2.313 | 2.313 | 2.314 | at most 3 | us | E |
 | output common mode at ready | distance from its final value | 0.001 | 0.011 | 0.110 | at most 10 | mV | E |
 | output offset | 30 fixed-seed mismatch samples, typical, 3 sigma | -3.87 | | 2.87 | -20 to 20 | mV | E |
@@ -115,8 +117,8 @@ to 8.9% against 10% (signoff/vi_diff.toml in the same run).
 
 pd high resets the sequencer asynchronously and holds the filter off: bias_en low opens every
 bias line and the reference, cm_rst and clamp are asserted, and ready is low. The clock is gated
-in power-down, so only one clock-gate cell's clock pin toggles. After pd falls, the sequencer
-counts the phases below on the 32 MHz clock.
+in power-down, so only the clock pins of the clock-gate cell and of the synchroniser's or2b cell
+toggle. After pd falls, the sequencer counts the phases below on the 32 MHz clock.
 
 | Phase | Cycles | bias_en | cm_rst | clamp | ready |
 |---|---|---|---|---|---|
@@ -126,6 +128,10 @@ counts the phases below on the 32 MHz clock.
 | common-mode release | 16 | 1 | 0 | 1 | 0 |
 | settle | 16 | 1 | 0 | 0 | 0 |
 | ready | | 1 | 0 | 0 | 1 |
+
+The sequencer has no power-on reset. Hold pd high or rst_n low while the supply rises. Otherwise
+its flops start in any state, and ready can stay high with bias_en low, the filter unbiased,
+until pd or rst_n is pulsed, because the counter's clock gate opens only while ready is low.
 
 The sequencer's own bench (seqsim, Icarus Verilog around a behavioural model of the analog top)
 makes 306 checks: the phases in order with their lengths, ready within 3 us, the safe state at
