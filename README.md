@@ -44,8 +44,8 @@ transients at slow_cold. The datasheet is doc/datasheet.md.
 
 The table is spec/table.md of `signoff run signoff/citra.toml` in the CI run of commit a6d73a2
 (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN with only the bandwidth row open,
-and 4 of 4 planted faults caught); only the power-down row's last column is longer than the
-run's. Every filter bench simulates the differentiator's extracted netlist with the other analog
+and 4 of 4 planted faults caught), with a last column added here that names each figure's
+source. Every filter bench simulates the differentiator's extracted netlist with the other analog
 cells from their schematics and their estimated wire loads, which signoff reports as "on the
 schematic". The power-down row also simulates the sequencer's kit cells, from their schematic
 netlists with no wiring capacitance. The running clock charges that wiring in power-down, so a
@@ -80,7 +80,7 @@ differentiator's schematic and its estimated wire loads, are in doc/burst_schema
 | differential output offset with no input, no trim, fixed-seed mismatch | at least -20, at most 20 | -3.867 | mV | typical, 3sigma of 30 samples | -3.867 | 2.8687 | met on the schematic | whole filter, differentiator extracted, other cells schematic |
 | 6 MHz rejection of the Verilog-A model against the transistors at the same corner | at most 1.5 | 0.24604 | dB | fast_cold | 8.8261e-05 | 0.24604 | met on the schematic | Verilog-A model against the whole filter (differentiator extracted), parameters from the blocks at the corner |
 | failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | typical | 0 | 0 | met | sequencer RTL in Icarus Verilog around a model of the analog top |
-| output bits unknown after reset, in Icarus Verilog | at most 0 | 0 |  | typical | 0 | 0 | met | whole filter, differentiator extracted, other cells schematic |
+| output bits unknown after reset, in Icarus Verilog | at most 0 | 0 |  | typical | 0 | 0 | met | sequencer RTL in Icarus Verilog, four-state |
 | violations after routing in the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | typical | 0 | 0 | met | sequencer routed in the stock OpenROAD flow, timed in OpenSTA |
 | worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 14.87 | ns | typical | 14.87 | 14.87 | met | sequencer routed in the stock OpenROAD flow, timed in OpenSTA |
 | worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.149 | ns | typical | 0.149 | 0.149 | met | sequencer routed in the stock OpenROAD flow, timed in OpenSTA |
